@@ -1,0 +1,133 @@
+* read path of column 15: decoder row 15 and replica row, replica timing, sense amplifier, output latch
+.include ../cells/bitcell.sp
+.include ../cells/precharge.sp
+.include ../cells/sense_amp.sp
+.include ../cells/column.sp
+.include ../cells/replica.sp
+.include ../cells/row_decoder.sp
+.include ../cells/control.sp
+.include ../cells/sleep_control.sp
+.include ../cells/header.sp
+.include ../cells/write_driver.sp
+.include ../cells/output_latch.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply through its source impedance
+vsupply vdd_src 0 {vdd}
+xsupply_r vdd_src vdd Rparasitic r=2
+xdecap vdd 0 cap_cmim w=70u l=70u
+vio vdd_io 0 {vdd}
+
+* inputs through kit buffers: word 15 written with 1, read, written with 0, read
+vclk_src clk_src 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 14n {vdd} 14.05n 0 18n 0 18.05n {vdd} 22n {vdd} 22.05n 0 26n 0 26.05n {vdd} 30n {vdd} 30.05n 0)
+vwe_src we_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 7n {vdd} 7.05n 0 15n 0 15.05n {vdd} 23n {vdd} 23.05n 0)
+vd_src d_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 15n {vdd} 15.05n 0)
+vhigh_src high_src 0 {vdd}
+vlow_src low_src 0 0
+xdrv_clk clk clk_src vdd_io 0 sg13g2_buf_1
+xdrv_we we we_src vdd_io 0 sg13g2_buf_1
+xdrv_d d15 d_src vdd_io 0 sg13g2_buf_1
+xdrv_ce ce high_src vdd_io 0 sg13g2_buf_1
+xdrv_a a15 high_src vdd_io 0 sg13g2_buf_1
+xdrv_sleep sleep low_src vdd_io 0 sg13g2_buf_1
+
+* the blocks on the path, as in murrep_critical
+xsleep clk ce sleep done vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control
+xheader small_n big_n vclamp vvdd vdd 0 header
+xcontrol act we a15 a15 a15 a15 done al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n vvdd vdd 0 control
+xdecoder al0 al1 al2 al3 wl_en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
+xreplica rwl pre_n rbl done vvdd vdd 0 replica
+xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae out outb vvdd vdd 0 column
+xwrite d15 hold hold_n wr_en bl blb vvdd vdd 0 write_driver
+xout out outb sae_n rst iso q vvdd vdd 0 output_latch
+xcapture qff qffn clk q vdd_io vdd_io 0 sg13g2_dfrbp_1
+
+* bitline and replica wires
+xbl_wire bl 0 cparasitic c=10f
+xblb_wire blb 0 cparasitic c=10f
+xrbl_wire rbl 0 cparasitic c=10f
+
+* word lines, the other 15 columns' access gates as one device each
+xwl_load0 0 wl0 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load1 0 wl1 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load2 0 wl2 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load3 0 wl3 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load4 0 wl4 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load5 0 wl5 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load6 0 wl6 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load7 0 wl7 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load8 0 wl8 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load9 0 wl9 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load10 0 wl10 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load11 0 wl11 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load12 0 wl12 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load13 0 wl13 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load14 0 wl14 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_load15 0 wl15 0 0 sg13_lv_nmos w=9.30u l=0.13u
+xwl_wire15 wl15 0 cparasitic c=10f
+xrwl_load 0 rwl 0 0 sg13_lv_nmos w=8.68u l=0.13u
+xrwl_wire rwl 0 cparasitic c=10f
+
+* the other 15 columns on the control outputs, as summed gates
+* precharge gates 1.3 um each, write pull-downs 2.4 um each, sense enable of the
+* amplifier as drawn (tail 1.5 um, two isolation gates of 0.3 um), two output latch gates on sae_n
+xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=19.5u l=0.13u
+xwr_load 0 wr_en 0 0 sg13_lv_nmos w=36.0u l=0.13u
+xsae_load_n 0 sae 0 0 sg13_lv_nmos w=22.5u l=0.13u
+xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.0u l=0.15u
+xhold_load_n 0 hold 0 0 sg13_lv_nmos w=5.3u l=0.13u
+xhold_load_p vvdd hold_n vvdd vdd sg13_lv_pmos w=6.8u l=0.13u
+xsaen_load_n 0 sae_n 0 0 sg13_lv_nmos w=9.0u l=0.13u
+xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
+
+* awake and idle, the cell under test at 0
+.ic v(xsleep.grant)=0 v(xsleep.grant_n)={vdd} v(xsleep.ready_q)={vdd} v(xsleep.ready_qn)=0
+.ic v(xsleep.act_q)=0 v(xsleep.act_qn)={vdd} v(xsleep.armed)={vdd} v(xsleep.armed_n)=0
+.ic v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
+.ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+
+.save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
+* the project's reltol of 1e-4 doubles this run's time for 3% of split
+.option reltol=1e-3
+.tran 0.5n 34n
+
+.control
+run
+meas tran supply_level find v(vdd) at=1n
+let half = supply_level / 2
+
+* split where the detector fires and where sae reaches the amplifier
+* done fires on every access and sae on reads alone: the reads are the second and fourth accesses
+meas tran t_det1 when v(done)=$&half rise=2
+meas tran t_sae1 when v(sae)=$&half rise=1
+meas tran t_det0 when v(done)=$&half rise=4
+meas tran t_sae0 when v(sae)=$&half rise=2
+meas tran bl_det1 find v(bl) at=$&t_det1
+meas tran blb_det1 find v(blb) at=$&t_det1
+meas tran bl_sae1 find v(bl) at=$&t_sae1
+meas tran blb_sae1 find v(blb) at=$&t_sae1
+meas tran bl_det0 find v(bl) at=$&t_det0
+meas tran blb_det0 find v(blb) at=$&t_det0
+meas tran bl_sae0 find v(bl) at=$&t_sae0
+meas tran blb_sae0 find v(blb) at=$&t_sae0
+meas tran q_read1 find v(q) at=17.5n
+meas tran q_read0 find v(q) at=33.5n
+let split_zero_mv = 1000 * (blb_sae0 - bl_sae0)
+let split_one_mv = 1000 * (bl_sae1 - blb_sae1)
+let split_detector_zero_mv = 1000 * (blb_det0 - bl_det0)
+let split_detector_one_mv = 1000 * (bl_det1 - blb_det1)
+
+* the worse of the two reads
+let split_mv = split_zero_mv
+if split_one_mv lt split_zero_mv
+  let split_mv = split_one_mv
+end
+let split_detector_mv = split_detector_zero_mv
+if split_detector_one_mv lt split_detector_zero_mv
+  let split_detector_mv = split_detector_one_mv
+end
+let bit_errors = (q_read0 gt half) + (q_read1 lt half)
+let bits_checked = 2
+print split_mv split_detector_mv split_zero_mv split_one_mv bit_errors bits_checked
+.endc
+.end

@@ -1,0 +1,106 @@
+"""Shared parts of the generated macro benches: drivers, supply, loads, start states and checks."""
+
+COLUMNS = ROWS = 16
+PERIOD_NS = 20.0
+EDGE_NS = 0.05
+SETUP_NS = 5.0
+SAMPLE_NS = 18.0
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INPUTS = ["clk", "ce", "we", "sleep"] + [f"a{b}" for b in range(4)] + [f"d{c}" for c in range(COLUMNS)]
+
+
+def checkerboard(word):
+    """Bit c of a word holds (word + c) mod 2, so neighbours differ in both directions."""
+    return [(word + c) % 2 for c in range(COLUMNS)]
+
+
+def inverse(bits):
+    return [1 - bit for bit in bits]
+
+
+class Waves:
+    """Piecewise-linear input levels (0 or 1) with edges of EDGE_NS, changed at given times."""
+
+    def __init__(self, names):
+        self.events = {name: [(0.0, 0)] for name in names}
+
+    def set(self, name, time_ns, level):
+        if self.events[name][-1][1] != level:
+            self.events[name].append((time_ns, level))
+
+    def source(self, name):
+        points = []
+        for time, level in self.events[name]:
+            if time > 0:
+                points.append(f"{time - EDGE_NS / 2:.4f}n {{{1 - level}*vdd}}")
+            points.append(f"{time + EDGE_NS / 2 if time > 0 else 0:.4f}n {{{level}*vdd}}")
+        return f"v{name}_src {name}_src 0 pwl(" + " ".join(points) + ")"
+
+
+def drivers(waves):
+    """Each input through a kit buffer, so the macro sees a real edge and source impedance."""
+    lines = ["* inputs through kit buffers"]
+    for name in waves.events:
+        lines.append(waves.source(name))
+        lines.append(f"xdrv_{name} {name} {name}_src vdd_io 0 sg13g2_buf_1")
+    return lines
+
+
+RELTOL = ["* the project's reltol of 1e-4 doubles the run time of these large transients for about 3% in a split",
+          ".option reltol=1e-3"]
+
+
+def supply(decap_um=70):
+    return RELTOL + [
+        "* supply through its source impedance, with on-chip decoupling",
+        "vsupply vdd_src 0 {vdd}",
+        "xsupply_r vdd_src vdd Rparasitic r=2",
+        f"xdecap vdd 0 cap_cmim w={decap_um}u l={decap_um}u",
+        "vio vdd_io 0 {vdd}",
+    ]
+
+
+def macro_instance(top):
+    pins = " ".join(["clk ce we a0 a1 a2 a3"] + [f"d{c}" for c in range(COLUMNS)] + [f"q{c}" for c in range(COLUMNS)])
+    return [f"xdut {pins} sleep ready vdd 0 {top}"]
+
+
+def output_loads(timed=(15,)):
+    """A kit flip-flop on each timed bit, a kit inverter of similar input capacitance on the others."""
+    lines = ["* read data loads"]
+    for c in range(COLUMNS):
+        if c in timed:
+            lines.append(f"xcapture{c} qff{c} qffn{c} clk q{c} vdd_io vdd_io 0 sg13g2_dfrbp_1")
+        else:
+            lines.append(f"xload{c} qload{c} q{c} vdd_io 0 sg13g2_inv_1")
+    return lines
+
+
+def awake_state(top, words, outputs=None):
+    """Start states of the latches of an awake, idle macro, and of every real cell from words[row]."""
+    ic = {
+        "xdut.xsleep.grant": 0, "xdut.xsleep.grant_n": 1, "xdut.xsleep.ready_q": 1, "xdut.xsleep.ready_qn": 0,
+        "xdut.xsleep.act_q": 0, "xdut.xsleep.act_qn": 1, "xdut.xsleep.armed": 1, "xdut.xsleep.armed_n": 0,
+        "xdut.xsleep.mx_s_n": 1, "xdut.xsleep.mx_a_n": 1, "xdut.vvdd": 1, "xdut.sae_n": 1, "xdut.rbl": 1,
+    }
+    for c in range(COLUMNS):
+        level = outputs[c] if outputs else 0
+        ic[f"xdut.xout{c}.data"] = level
+        ic[f"xdut.xout{c}.data_n"] = 1 - level
+        ic[f"xdut.bl{c}"] = 1
+        ic[f"xdut.blb{c}"] = 1
+        for row, bits in words.items():
+            if real_cell(top, row, c):
+                cell = f"xdut.xcolumn{c}.xcell{row}"
+                ic[f"{cell}.q"] = bits[c]
+                ic[f"{cell}.qb"] = 1 - bits[c]
+    return [".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in chunk)
+            for chunk in _chunks(list(ic.items()), 6)]
+
+
+def real_cell(top, row, column):
+    return top == "murrep" or row == ROWS - 1 or column == COLUMNS - 1
+
+
+def _chunks(items, size):
+    return [items[i:i + size] for i in range(0, len(items), size)]

@@ -1,0 +1,27 @@
+# Design notes
+
+Each design failure met on the way, with its cause and fix. Figures name the run that showed them.
+
+## First cut of the whole macro
+
+**The two-cycle pilot took 225 s of CPU for 46 ns.** The transient was given a 10 ps print step, and ngspice caps its largest step at the print step, so every idle nanosecond cost a hundred steps. The benches now ask for a 0.5 ns print step and let the step control shrink the step at the edges. The same pilot then took 40 s (`signoff sim signoff/murrep.toml pilot --corner tt`).
+
+**Figures measured in the netlist were not visible to the checks.** `.meas` results are printed but are not vectors in the `.control` block, so `let bit_errors = ...` failed. The measurements moved into the `.control` block as `meas` commands.
+
+**Comparisons in `.control` wrote files.** `<` and `>` are redirections in the ngspice command language, so `(q1 > half)` tried to write a file named `half)`. The checks use `lt` and `gt`.
+
+**Q followed the written data on writes.** The sense amplifier isolates its latch with PMOS pass gates, so while sae is low its outputs follow the bitlines, and a write pulls one of them to 0. The output latch set and reset on any falling amplifier output, so a write reached Q. The set and reset gates of the output latch now also take sae_n, and sae rises only on reads.
+
+**The sense amplifier disturbed the bitlines when sae fell at the next access.** With sae held from done to the next access, the isolation gates reconnected the latch node at 0 V to its bitline just before the word line opened, a dip of 48 to 99 mV (sense bench, tt). sae now follows done directly, so it falls while precharge is still restoring the bitlines, and done is two gates from sae.
+
+**The bitline-gated current-latched amplifier had 40 mV of offset sigma.** With the bitlines near vvdd its input pair sits in triode and adds no gain, so the latch mismatch reaches the input unattenuated. The amplifier is now a cross-coupled latch with PMOS isolation and a two-inverter buffer on each output, at about 7 mV of offset sigma over 30 samples at every corner (sense bench, seeds 1 to 30, run by hand).
+
+**The winning amplifier node sagged to half the supply before recovering.** The NMOS pair pulls both latch nodes down until the PMOS pair switches. Each output now goes through a low-skewed inverter and a second inverter, so out and outb stay above 97.8% of the supply (sense bench, every corner, 30 samples).
+
+**The header leaked 734 nA at ff_hot.** The first cut used 0.13 um gates. The large stage is now 540 um at 0.3 um and the small one 40 um at 0.2 um, which gives 259 nA (header bench, ff_hot). No lv width meets both the 3% drop and the 200 nA share of the retention budget, so the header keeps the drop and the other parts of the 3 uA budget absorb the difference.
+
+**The large header stage turned on 12 to 18 ns after wake.** Its NAND3 driver in sleep_control had 1.2 um series NMOS, and an access 4.7 ns after wake dropped vvdd by 6 to 18% (header bench). The series NMOS are now 3.6 um, which brings the large stage on in 4 to 6 ns with no more inrush, because vvdd is already above 95% by then.
+
+**Wordline rise was 151 ps at tt.** The NOR driver's series PMOS of 3 um each could not charge about 20 fF and its own drain in time. They are 8.0 um (the static input) and 5.5 um (the input next to the output), for 98 ps (decoder bench, tt).
+
+**rwl led wl15 by 38 ps with no dummy load on the replica predecode.** The dummies now copy the unselected pull-up stacks, so the replica predecode sees the same coupling as a real one, and the skew is 2 to 4 ps at every corner (decoder bench).
