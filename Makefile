@@ -3,8 +3,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-GENERATED := cells/row_decoder.sp cells/murrep.sp cells/murrep_critical.sp \
-	benches/macro.sp benches/pilot.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/powerup.sp
 
 .PHONY: all netlists test signoff check macro clean
 
@@ -15,12 +13,15 @@ netlists:
 	$(PYTHON) scripts/gen_row_decoder.py
 	$(PYTHON) scripts/gen_tops.py cells
 	$(PYTHON) scripts/gen_benches.py benches
+	$(PYTHON) scripts/gen_cases.py benches
 
-test: netlists
+# the committed netlists are compared with fresh ones before anything regenerates them
+test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
 signoff: netlists
+	@echo "== open items, signoff/pending"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 

@@ -15,7 +15,6 @@
 * supply through its source impedance
 vsupply vdd_src 0 {vdd}
 xsupply_r vdd_src vdd Rparasitic r=2
-xdecap vdd 0 cap_cmim w=70u l=70u
 vio vdd_io 0 {vdd}
 
 * inputs through kit buffers: word 15 written with 1, read, written with 0, read

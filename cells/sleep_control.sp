@@ -3,16 +3,17 @@
 
 * clock gating latch, transparent while clk is low
 * Neither READY nor the grant can change en while clk is high, so an access is never cut short.
+* A clock edge less than about 0.2 ns after READY is ignored rather than half taken.
 xclkinv_p clk_n clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xclkinv_n clk_n clk vss vss sg13_lv_nmos w=0.30u l=0.13u
 xcer_p1 cer_n ce vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_p2 cer_n ready vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_n1 cer_n ce cer_s1 vss sg13_lv_nmos w=0.40u l=0.13u
 xcer_n2 cer_s1 ready vss vss sg13_lv_nmos w=0.40u l=0.13u
-xen_ip1 en_ip cer_n vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xen_ip2 en clk en_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xen_in2 en clk_n en_in vss sg13_lv_nmos w=0.20u l=0.13u
-xen_in1 en_in cer_n vss vss sg13_lv_nmos w=0.20u l=0.13u
+xen_ip1 en_ip cer_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xen_ip2 en clk en_ip vdd sg13_lv_pmos w=0.90u l=0.13u
+xen_in2 en clk_n en_in vss sg13_lv_nmos w=0.60u l=0.13u
+xen_in1 en_in cer_n vss vss sg13_lv_nmos w=0.60u l=0.13u
 xeninv_p en_n en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xeninv_n en_n en vss vss sg13_lv_nmos w=0.30u l=0.13u
 xen_fp1 en_fp en_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u

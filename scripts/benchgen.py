@@ -50,12 +50,12 @@ RELTOL = ["* the project's reltol of 1e-4 doubles the run time of these large tr
           ".option reltol=1e-3"]
 
 
-def supply(decap_um=70):
+def supply():
+    """No decoupling capacitor: the kit's MIM model has 55 mOhm in series, which stalled the step control at ss_cold."""
     return RELTOL + [
-        "* supply through its source impedance, with on-chip decoupling",
+        "* supply through its source impedance",
         "vsupply vdd_src 0 {vdd}",
         "xsupply_r vdd_src vdd Rparasitic r=2",
-        f"xdecap vdd 0 cap_cmim w={decap_um}u l={decap_um}u",
         "vio vdd_io 0 {vdd}",
     ]
 
@@ -66,13 +66,13 @@ def macro_instance(top):
 
 
 def output_loads(timed=(15,)):
-    """A kit flip-flop on each timed bit, a kit inverter of similar input capacitance on the others."""
+    """A kit flip-flop on each timed bit, elsewhere a kit delay cell, whose input pair is the flip-flop's D input (0.42 um each)."""
     lines = ["* read data loads"]
     for c in range(COLUMNS):
         if c in timed:
             lines.append(f"xcapture{c} qff{c} qffn{c} clk q{c} vdd_io vdd_io 0 sg13g2_dfrbp_1")
         else:
-            lines.append(f"xload{c} qload{c} q{c} vdd_io 0 sg13g2_inv_1")
+            lines.append(f"xload{c} qload{c} q{c} vdd_io 0 sg13g2_dlygate4sd1_1")
     return lines
 
 

@@ -25,3 +25,15 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 **Wordline rise was 151 ps at tt.** The NOR driver's series PMOS of 3 um each could not charge about 20 fF and its own drain in time. They are 8.0 um (the static input) and 5.5 um (the input next to the output), for 98 ps (decoder bench, tt).
 
 **rwl led wl15 by 38 ps with no dummy load on the replica predecode.** The dummies now copy the unselected pull-up stacks, so the replica predecode sees the same coupling as a real one, and the skew is 2 to 4 ps at every corner (decoder bench).
+
+**Q rose during wake, before any read.** The Q isolation and the word line clamps followed the grant, so they released as soon as SLEEP fell, while VVDD was still near 0 V. The collapsed data_n of every output latch then read as 0 at the isolation NOR, and Q went high 0.6 ns after SLEEP fell (wake bench, tt). The isolation and the clamps now follow READY, which rises only after VVDD and the replica bitline are restored.
+
+**The first clock edge after READY was ignored.** The wake bench raised CLK three kit gates (about 0.25 ns) after READY, while the clock gating latch, with 0.3/0.2 um input devices, needed longer to pass READY, so the latch closed with en low and the read never happened (wake bench, tt). The latch's input devices are three times wider, the bench clocks the first read through the kit delay cell sg13g2_dlygate4sd3_1, and the datasheet asks for 0.5 ns from READY to the first edge. An edge inside that window is ignored as a whole, never half taken.
+
+**The 256-cell compare overflowed one `let`.** ngspice refused the wake bench's sum of 272 terms ("too many args"), so the figure was missing. Long sums are now written in pieces of 16.
+
+**A failed measure could read as no error.** With the sum accumulated into one vector, a piece whose measure had failed left the earlier total in place, and the bench printed 0 errors. A later edge that never came was skipped by the `if` that picks the latest edge, which gave too short an access time. Each piece now has its own name and the total adds them, and the latest edge is only defined by a last `let` that reads every edge, so either failure leaves the figure undefined and the run fails (tests/test_measures.py).
+
+**Powerup stopped with 'timestep too small' at ss_cold.** With the reltol of 1e-3 that the large transients use, the supply ramp through 2 ohm into the decoupling capacitor did not converge when the header turned on at 0.61 us. The powerup bench keeps the project's reltol of 1e-4, and runs in about 2 CPU minutes.
+
+**The macro bench stopped with 'timestep too small' at ss_cold.** At 530 ns the step control collapsed on the node vdd (macro bench, ss_cold), and the same happened in the sleep_race bench at sf_cold and the sleep_short bench at tt with a 3 ns pulse. The kit's MIM capacitor model, used as bench decoupling on vdd, has 55 mOhm in series, a pole at a fraction of a picosecond that the reltol of 1e-3 could not follow. The same deck cut at 560 ns ran through with no decoupling capacitor and with a plain kit capacitor in its place. The macro benches now feed vdd through its 2 ohm source impedance alone, so the supply current they print is not smoothed by a capacitor either.
