@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists test signoff check macro clean
+.PHONY: all netlists test signoff check macro sweeps clean
 
 all: netlists
 
@@ -30,6 +30,14 @@ check: test signoff
 # the main job: the macro bench at the typical corner
 macro: netlists
 	$(SIGNOFF) sim signoff/murrep.toml macro --corner tt
+
+# sweeps too long for CI, their printed figures kept in doc/sweeps/, failures too
+sweeps: netlists
+	mkdir -p doc/sweeps
+	-$(SIGNOFF) sim signoff/murrep.toml sleep_race --corner tt -j 4 --out build/sweeps/sleep_race \
+		--at sleep_offset=-1,-0.2,0,0.05,0.07,0.1,0.2,0.3,1,3 > doc/sweeps/sleep_race_tt.txt 2>&1
+	-$(SIGNOFF) sim signoff/murrep.toml sleep_short --corner tt -j 4 --out build/sweeps/sleep_short \
+		--at sleep_width=0.45,0.55,0.65,1.0,2.5,3.0,3.5 > doc/sweeps/sleep_short_tt.txt 2>&1
 
 clean:
 	rm -rf build

@@ -55,5 +55,6 @@ repeat 12
 end
 let drv = 1000 * (passed * high + (1 - passed) * top)
 echo "drv_mv = $&drv"
+rusage time
 .endc
 .end

@@ -68,14 +68,16 @@ xrwl_load 0 rwl 0 0 sg13_lv_nmos w=8.68u l=0.13u
 xrwl_wire rwl 0 cparasitic c=10f
 
 * the other 15 columns on the control outputs, as summed gates
-* precharge gates 1.3 um each, write pull-downs 2.4 um each, sense enable of the
+* precharge gates 1.3 um each, write pull-downs 2.4 um each, data latch clocks, sense enable of the
 * amplifier as drawn (tail 1.5 um, two isolation gates of 0.3 um), two output latch gates on sae_n
 xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=19.5u l=0.13u
 xwr_load 0 wr_en 0 0 sg13_lv_nmos w=36.0u l=0.13u
 xsae_load_n 0 sae 0 0 sg13_lv_nmos w=22.5u l=0.13u
-xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.0u l=0.15u
-xhold_load_n 0 hold 0 0 sg13_lv_nmos w=5.3u l=0.13u
-xhold_load_p vvdd hold_n vvdd vdd sg13_lv_pmos w=6.8u l=0.13u
+xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.0u l=0.13u
+xhold_load_n 0 hold 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xhold_load_hp vvdd hold vvdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xhold_load_nn 0 hold_n 0 0 sg13_lv_nmos w=3.0u l=0.13u
+xhold_load_np vvdd hold_n vvdd vdd sg13_lv_pmos w=2.25u l=0.13u
 xsaen_load_n 0 sae_n 0 0 sg13_lv_nmos w=9.0u l=0.13u
 xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 
@@ -86,12 +88,14 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 .ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
 
 .save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
-* the project's reltol of 1e-4 doubles this run's time for 3% of split
-.option reltol=1e-3
+* The project's reltol of 1e-4 doubles this run's time for 3% of split, and the looser
+* absolute tolerances keep the step control from stalling on vdd at the cold corners.
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11
 .tran 0.5n 34n
 
 .control
 run
+rusage time
 meas tran supply_level find v(vdd) at=1n
 let half = supply_level / 2
 

@@ -37,5 +37,6 @@ let highlobe = vecmax(-diff * (v(w) ge 0) - (v(w) lt 0))
 print lowlobe highlobe
 let rsnm = 1000 * min(lowlobe, highlobe)
 echo "rsnm_mv = $&rsnm"
+rusage time
 .endc
 .end

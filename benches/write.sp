@@ -37,5 +37,6 @@ let margin1 = held0 * vecmax(ph4 * high * v(blb))
 print held1 held0 margin0 margin1
 let wm = 1000 * min(margin0, margin1)
 echo "write_margin_mv = $&wm"
+rusage time
 .endc
 .end

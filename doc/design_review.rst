@@ -117,7 +117,9 @@ the key given here.
        filter that holds both outputs low while it is undecided. The access state is on VDD and
        is set by the edge's grant, and the sleep grant waits for it to clear.
      - sleep_race bench: SLEEP at CLK + 0.05 ns, and a sweep of that offset from -1 ns to
-       +3 ns. SLEEP_RACE_STATUS
+       +3 ns. The project's row ``sleep_race`` holds the 0.05 ns case at every corner. At tt
+       the sweep gave a whole outcome at every point, the edge winning from an offset of 0.1 ns
+       (``signoff sim signoff/murrep.toml sleep_race --corner tt --at sleep_offset=...``).
    * - S2
      - serious
      - READY from done low did not show that VVDD or the bitlines were restored, and a CLK
@@ -141,8 +143,8 @@ the key given here.
        discharged and the control not reset.
      - The grant is held until SLEEP is low and VVDD is sensed below about 0.35 V. The access
        state is held in reset while READY is low, and READY is reset while VVDD is low.
-     - sleep_short bench: SLEEP falling just after the grant, and a sweep of its width.
-       SLEEP_SHORT_STATUS
+     - sleep_short bench: SLEEP falling just after the grant, and a sweep of its width. The project's row
+       ``sleep_short`` holds it at every corner. At tt widths from 0.45 to 3.5 ns lost no bit.
    * - S5
      - minor
      - A read followed by SLEEP 0.3 ns after its edge completes, but Q is forced low at the

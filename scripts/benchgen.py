@@ -46,8 +46,9 @@ def drivers(waves):
     return lines
 
 
-RELTOL = ["* the project's reltol of 1e-4 doubles the run time of these large transients for about 3% in a split",
-          ".option reltol=1e-3"]
+RELTOL = ["* The project's reltol of 1e-4 doubles the run time of these large transients for about 3% in a split.",
+          "* At 1e-3 alone the step control stalled on vdd at the cold corners, and the looser absolute tolerances cure it.",
+          ".option reltol=1e-3 vntol=1e-5 abstol=1e-11"]
 
 
 def supply():

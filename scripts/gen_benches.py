@@ -93,7 +93,7 @@ def bench(title, ops, current_window=None):
     lines += ["* start awake and idle, every real cell at 0"]
     lines += awake_state(TOP, {row: [0] * COLUMNS for row in range(ROWS)}) + [""]
     lines += [".save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)) + " i(vsupply)", f".tran 0.5n {stop:.3f}n", ""]
-    lines += [".control", "run", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2", ""]
+    lines += [".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2", ""]
     lines += ["* only the 31 real bits of the critical row and column are compared", *measures]
     lines += sums("bit_errors", terms) + [f"let bits_checked = {checked}", "print bit_errors bits_checked"]
     if current_window:
@@ -133,7 +133,7 @@ def access_bench():
     lines += ["* word 15 holds its checkerboard, every output latch the opposite"]
     lines += awake_state(top, {word: bits}, outputs=inverse(bits)) + [""]
     lines += [".save v(clk) v(vdd) v(xdut.wl15) v(xdut.rwl) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), ".tran 0.2n 8n", ""]
-    lines += [".control", "run", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
+    lines += [".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
               "meas tran t_clock when v(clk)=$&half rise=1",
               "meas tran t_wordline when v(xdut.wl15)=$&half rise=1",
               "meas tran t_replica when v(xdut.rwl)=$&half rise=1", ""]
@@ -175,7 +175,7 @@ def wake_bench():
     expected[word] = written
     lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS))]
     lines += [".save " + " ".join(f"v(xdut.xcolumn{c}.xcell{r}.q)" for r in range(ROWS) for c in range(COLUMNS))]
-    lines += [".tran 0.5n 60n", "", ".control", "run", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
+    lines += [".tran 0.5n 60n", "", ".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
               "meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
               "let supply_current = -i(vsupply)", "meas tran inrush_peak max supply_current from=30n to=50n",
               "meas tran array_low min v(vdd) from=30n to=50n", ""]
@@ -207,7 +207,7 @@ def sleep_bench():
     waves.set("sleep", 1.0, 1)
     lines = common("retention current of the whole murrep", top, waves)
     lines += ["* every cell holds its checkerboard"] + awake_state(top, {row: checkerboard(row) for row in range(ROWS)}) + [""]
-    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 600n", "", ".control", "run",
+    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 600n", "", ".control", "run", "rusage time",
               "* internal nodes of the gated periphery drain for tens of ns after the clamp, so the window starts late",
               "meas tran supply_avg avg i(vsupply) from=400n to=600n", "meas tran vvdd_end find v(xdut.vvdd) at=600n",
               "let i_retention_ua = -supply_avg * 1e6", "let vvdd_sleep_mv = vvdd_end * 1e3",
@@ -241,8 +241,8 @@ def powerup_bench():
               ".ic v(xdut.xsleep.grant)=0.2 v(xdut.xsleep.grant_n)=0 v(xdut.xsleep.armed)=0.2 v(xdut.xsleep.armed_n)=0",
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(0, COLUMNS, 2)),
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(1, COLUMNS, 2)), ""]
-    lines += [".save v(vdd) v(ready) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), f".tran 2n {start + 40:.0f}n", "",
-              ".control", "run", f"meas tran supply_level find v(vdd) at={start - 10:.0f}n", "let half = supply_level / 2",
+    lines += [".save v(vdd) v(ready) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), f".tran 0.5n {start + 40:.0f}n uic", "",
+              ".control", "run", "rusage time", f"meas tran supply_level find v(vdd) at={start - 10:.0f}n", "let half = supply_level / 2",
               f"meas tran ready_before find v(ready) at={start - 2:.0f}n"]
     terms = [level_error("ready_before", 1)]
     for c in range(COLUMNS):

@@ -47,7 +47,7 @@ def probes(stop):
     return [".save v(vdd) v(clk) v(sleep) v(ready) v(xdut.vvdd) v(xdut.act) v(xdut.xsleep.grant) v(xdut.wl15) "
             + " ".join(f"v(q{c})" for c in range(COLUMNS)),
             ".save " + " ".join(f"v(xdut.xcolumn{c}.xcell{r}.q)" for r in range(ROWS) for c in range(COLUMNS) if real_cell(TOP, r, c)),
-            f".tran 0.5n {stop:.1f}n", "", ".control", "run", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2"]
+            f".tran 0.5n {stop:.1f}n", "", ".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2"]
 
 
 def sleep_race_bench():

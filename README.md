@@ -97,7 +97,26 @@ by hand.
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in `benches/`. signoff runs it at the corners that its rows
+name: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C)
+and fs_hot (1.08 V, 85 C), with 30 fixed-seed mismatch samples where a row asks for them.
+Inputs come through kit buffers, the supply through 2 ohm, and Q drives a kit flip-flop on each
+timed bit and a kit delay cell, whose input pair equals the flip-flop's D input, on the others.
+
+| Bench | Circuit | What it runs | Rows |
+|---|---|---|---|
+| macro | murrep_critical | checkerboard written to all 16 words, each word read and its inverse written at 50 MHz, the inverse read, Q checked to hold through writes; the 31 real bits compared | function_typical, function, supply_current |
+| access | murrep_critical | one read of word 15 from idle, every output bit toggling, CLK to the last Q bit; also the skew of rwl against wl15 | read_access |
+| read | column 15 with the replica, decoder, control, sleep control and one write driver and output latch, the other columns as summed gates | writes 1 and 0 into the critical cell through the self-timed pulse and reads each back, split at the detector and at sae | split, read_correct |
+| snm, write, drv | one bitcell, DC | read butterfly (Seevinck's rotated axes), bitline write trip, hold butterfly against a falling supply | read_snm, write_margin, drv |
+| wake | murrep | checkerboard in every cell, a write of word 15 with SLEEP 0.3 ns after its CLK, sleep, wake, a read of word 15 0.5 ns after READY, all 256 cells compared; also peak supply current and lowest array supply | wake, wake_retention |
+| sleep | murrep | asleep from idle, supply current averaged from 400 to 600 ns | retention_current |
+| powerup | murrep_critical | supply ramp of 1 us with the latches leaning to their worst states, then a write and a read of word 15 | powerup |
+| sleep_race | murrep_critical | a write of word 15 with SLEEP 0.05 ns after its CLK, sleep, wake, read; the write must be whole or absent | sleep_race |
+| sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared | sleep_short |
+| sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing; no row uses them | none |
+
+CPU_TABLE
 
 ## Open items
 

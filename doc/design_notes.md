@@ -34,6 +34,10 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **A failed measure could read as no error.** With the sum accumulated into one vector, a piece whose measure had failed left the earlier total in place, and the bench printed 0 errors. A later edge that never came was skipped by the `if` that picks the latest edge, which gave too short an access time. Each piece now has its own name and the total adds them, and the latest edge is only defined by a last `let` that reads every edge, so either failure leaves the figure undefined and the run fails (tests/test_measures.py).
 
-**Powerup stopped with 'timestep too small' at ss_cold.** With the reltol of 1e-3 that the large transients use, the supply ramp through 2 ohm into the decoupling capacitor did not converge when the header turned on at 0.61 us. The powerup bench keeps the project's reltol of 1e-4, and runs in about 2 CPU minutes.
+**Powerup stopped with 'timestep too small' at ss_cold.** With the reltol of 1e-3 that the large transients use, the step control stalled at 0.61 us of the supply ramp. The powerup bench keeps the project's reltol of 1e-4.
 
 **The macro bench stopped with 'timestep too small' at ss_cold.** At 530 ns the step control collapsed on the node vdd (macro bench, ss_cold), and the same happened in the sleep_race bench at sf_cold and the sleep_short bench at tt with a 3 ns pulse. The kit's MIM capacitor model, used as bench decoupling on vdd, has 55 mOhm in series, a pole at a fraction of a picosecond that the reltol of 1e-3 could not follow. The same deck cut at 560 ns ran through with no decoupling capacitor and with a plain kit capacitor in its place. The macro benches now feed vdd through its 2 ohm source impedance alone, so the supply current they print is not smoothed by a capacitor either.
+
+**Without the capacitor the step control still stalled on vdd, at sf_cold (166 ns) and at ss_cold (930 ns).** Four settings were tried on the full macro bench at both corners, by hand outside signoff. The trapezoidal method stalled too, at 147 ns (ss_cold) and 488 ns (sf_cold). Gear with reltol 1e-3 and looser absolute tolerances (vntol 1e-5, abstol 1e-11) ran both corners through with no bit error, in about 21 CPU minutes each on a loaded machine. The large transients now use those options.
+
+**The powerup bench stalled at ss_cold when the READY latch flipped at 0.72 V on the ramp.** Every setting that kept a 2 ns largest step stalled there, at 611 to 671 ns, both reltol values, more Newton iterations and a shunt on every node among them. The operating point at 0 V also failed once the decoupling capacitor was gone. The bench now starts from the state at 0 V with `uic` and limits the step to 0.5 ns, and a run to 700 ns went through (by hand, outside signoff).
