@@ -86,11 +86,12 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 .ic v(xsleep.act_q)=0 v(xsleep.act_qn)={vdd} v(xsleep.armed)={vdd} v(xsleep.armed_n)=0
 .ic v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
 .ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+* the other cells of the column alternate, so none starts the operating point at its metastable point
+.ic v(xcolumn.xcell0.q)={0*vdd} v(xcolumn.xcell0.qb)={1*vdd} v(xcolumn.xcell1.q)={1*vdd} v(xcolumn.xcell1.qb)={0*vdd} v(xcolumn.xcell2.q)={0*vdd} v(xcolumn.xcell2.qb)={1*vdd} v(xcolumn.xcell3.q)={1*vdd} v(xcolumn.xcell3.qb)={0*vdd} v(xcolumn.xcell4.q)={0*vdd} v(xcolumn.xcell4.qb)={1*vdd} v(xcolumn.xcell5.q)={1*vdd} v(xcolumn.xcell5.qb)={0*vdd} v(xcolumn.xcell6.q)={0*vdd} v(xcolumn.xcell6.qb)={1*vdd} v(xcolumn.xcell7.q)={1*vdd} v(xcolumn.xcell7.qb)={0*vdd} v(xcolumn.xcell8.q)={0*vdd} v(xcolumn.xcell8.qb)={1*vdd} v(xcolumn.xcell9.q)={1*vdd} v(xcolumn.xcell9.qb)={0*vdd} v(xcolumn.xcell10.q)={0*vdd} v(xcolumn.xcell10.qb)={1*vdd} v(xcolumn.xcell11.q)={1*vdd} v(xcolumn.xcell11.qb)={0*vdd} v(xcolumn.xcell12.q)={0*vdd} v(xcolumn.xcell12.qb)={1*vdd} v(xcolumn.xcell13.q)={1*vdd} v(xcolumn.xcell13.qb)={0*vdd} v(xcolumn.xcell14.q)={0*vdd} v(xcolumn.xcell14.qb)={1*vdd}
 
 .save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
-* The project's reltol of 1e-4 doubles this run's time for 3% of split, and the looser
-* absolute tolerances keep the step control from stalling on vdd at the cold corners.
-.option reltol=1e-3 vntol=1e-5 abstol=1e-11
+* The project's reltol of 1e-4 is kept here: at 1e-3 a few mismatch samples stalled the step
+* control at an access edge.
 .tran 0.5n 34n
 
 .control

@@ -41,3 +41,5 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 **Without the capacitor the step control still stalled on vdd, at sf_cold (166 ns) and at ss_cold (930 ns).** Four settings were tried on the full macro bench at both corners, by hand outside signoff. The trapezoidal method stalled too, at 147 ns (ss_cold) and 488 ns (sf_cold). Gear with reltol 1e-3 and looser absolute tolerances (vntol 1e-5, abstol 1e-11) ran both corners through with no bit error, in about 21 CPU minutes each on a loaded machine. The large transients now use those options.
 
 **The powerup bench stalled at ss_cold when the READY latch flipped at 0.72 V on the ramp.** Every setting that kept a 2 ns largest step stalled there, at 611 to 671 ns, both reltol values, more Newton iterations and a shunt on every node among them. The operating point at 0 V also failed once the decoupling capacitor was gone. The bench now starts from the state at 0 V with `uic` and limits the step to 0.5 ns, and a run to 700 ns went through (by hand, outside signoff).
+
+**12 of the 150 read runs stalled in CI.** The read bench set only the cell under test by `.ic`, so the other 15 cells of the column started at whatever the operating point gave, and with mismatch some sat near their metastable point. At reltol 1e-3 nine runs stalled in the first nanosecond as those cells fell to one side, and at 1e-4 two ss_cold samples failed their operating point. Three more stalled at an access edge at 1e-3 (fs_hot sample 10, ss_cold samples 10 and 24). Every cell of the column now starts from `.ic`, and the read bench keeps the project's reltol of 1e-4, which ran all twelve through by hand (about 40 CPU seconds each).
