@@ -39,9 +39,12 @@ the key given here.
      - The macro bench on the whole critical top with flip-flops on every bit would take 18 to
        38 minutes a corner.
      - A kit flip-flop only on the timed bit, kit inverters on the others. A two-cycle pilot
-       timed the bench first. The macro bench has ``minutes = 45``. Large transients run at
-       reltol 1e-3, which halved their time for about 3% in a split.
-     - The CPU table in the README, from the runs named there, and the CI wall time.
+       timed the bench first. The macro bench has ``minutes = 45``. The macro, access, wake,
+       sleep and case benches run at reltol 1e-3, which halved their time for about 3% in a
+       split. The read bench keeps the project's 1e-4, because a few of its mismatch samples
+       stalled at 1e-3.
+     - The CPU table in the README, from one CI run: the macro bench took 617 to 1228 CPU
+       seconds a corner, and the whole run 24 minutes on 8 cores.
    * - R4
      - serious
      - A wake bench starting from a long, leaky sleep needs ms of simulated time, and reading

@@ -71,7 +71,47 @@ Timing rules for the user:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one CI run of
+`make check` in a fresh clone of commit 8c502ab on 8 cores (`signoff run signoff/murrep.toml`,
+verdict SIGNOFF OPEN, 24 minutes of wall time). Mismatch rows take 30 fixed-seed samples at every
+corner.
+
+| Figure | Specification | Result | Where | Bench |
+|---|---|---|---|---|
+| Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | macro |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 78.2 uA | tt | macro |
+| Read access, CLK to the last Q bit | at most 8 ns | 2.55 ns | ss_cold | access |
+| Bitline split at sense enable, worst sample | at least 60 mV | 514 mV | sf_cold, sample 13 | read |
+| Read errors in the same samples | 0 | 0 | every corner, 150 samples | read |
+| Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 107.7 mV | fs_hot | snm |
+| Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 247.8 mV | sf_cold | write |
+| Data retention voltage, mean plus three sigma (stretch) | at most 700 mV | 194 mV | fs_hot | drv |
+| Wake to first correct read | at most 50 ns | 5.49 ns | ss_cold | wake |
+| Bits lost through sleep and wake (256 cells and the read) | 0 | 0 at every corner | every corner | wake |
+| Retention current, array and gated periphery | at most 3 uA | 0.94 uA | ff_hot | sleep |
+| Model split against the transistors | at most 15% | not built | | |
+| Self-test bench, reset test, routing and slack | | not built | | |
+| Column area (stretch) | | not drawn | | |
+| Power-up, then a write and a read of word 15 (own row) | 0 | 0 | ss_cold, ff_hot | powerup |
+| SLEEP 0.05 ns after a write's CLK, whole or no write (own row) | 0 | 0 at every corner | every corner | sleep_race |
+| SLEEP pulse ending just after the grant (own row) | 0 | 0 at every corner | every corner | sleep_short |
+
+Further figures that the same run printed:
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Split at the detector threshold, worst sample (mV) | 305 | 245 | 345 | 228 | 295 |
+| Split at sense enable, worst sample (mV) | 697 | 546 | 783 | 514 | 677 |
+| SLEEP falling to READY (ns) | 1.85 | 2.41 | 1.40 | 2.34 | 2.31 |
+| SLEEP falling to Q of the first read (ns) | 3.76 | 5.49 | 2.80 | 4.77 | 4.73 |
+| Peak supply current during wake (mA) | 3.10 | 1.88 | 4.78 | 2.54 | 2.10 |
+| Lowest array supply during wake (V) | 1.194 | 1.077 | 1.308 | 1.076 | 1.075 |
+| Macro supply current at 50 MHz (uA) | 78.2 | 63.6 | 102.6 | 67.1 | 69.5 |
+
+At ss_cold the replica word line rises 8.5 ps after wl15 and CLK reaches wl15 in 1.33 ns (access
+bench). The split is far above its limit because the bitline keeps falling at 2 to 3 mV/ps through
+the two gates from done to sae. Both terms are kept on purpose for now, and the model will carry
+them.
 
 ## Using it
 
@@ -85,10 +125,12 @@ The main job, the macro bench at the typical corner:
 
     make macro
 
-The tests and the whole sign-off, as CI runs them:
+The tests and the whole sign-off, as CI runs them (about 25 minutes on 8 cores):
 
     make check
 
+`make test` runs the project's own tests alone, in a few seconds, and `make sweeps` the recorded
+sweeps of `doc/sweeps/`.
 `make netlists` types out the generated netlists and benches again: `cells/row_decoder.sp` by
 `scripts/gen_row_decoder.py`, `cells/murrep.sp` and `cells/murrep_critical.sp` by
 `scripts/gen_tops.py`, and the macro benches by `scripts/gen_benches.py`. The other blocks in
@@ -116,7 +158,27 @@ timed bit and a kit delay cell, whose input pair equals the flip-flop's D input,
 | sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared | sleep_short |
 | sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing; no row uses them | none |
 
-CPU_TABLE
+CPU seconds of one run (ngspice's analysis time), from the same CI run. For mismatch rows the
+range over the 30 samples is given.
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| macro | 938 | 1228 | 635 | 1227 | 617 |
+| access | | 120 | | | |
+| read | 21 to 39 | 24 to 43 | 20 to 28 | 24 to 31 | 22 to 35 |
+| snm | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 |
+| write | 0.3 to 0.6 | 0.3 to 0.8 | 0.3 to 0.6 | 0.3 to 0.6 | 0.3 to 0.6 |
+| drv | 0.9 to 1.8 | 0.7 to 8.2 | 0.9 to 1.2 | 0.9 to 2.6 | 0.9 to 2.5 |
+| wake | 126 | 180 | 123 | 147 | 220 |
+| sleep | | | 113 | | |
+| powerup | | 140 | 110 | | |
+| sleep_race | 39 | 62 | 37 | 41 | 38 |
+| sleep_short | 33 | 53 | 34 | 38 | 38 |
+
+The spec check of `signoff run` took 1436 s of wall time on 8 cores, and the whole `.ci/run` 1441 s. The two-cycle
+pilot that timed the macro bench first took 40 s at tt (reltol 1e-4, before the bench settings
+were final). The large transients run at reltol 1e-3 with vntol 1e-5 and abstol 1e-11, and
+`doc/design_notes.md` says why.
 
 ## Open items
 
