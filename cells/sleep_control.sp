@@ -10,6 +10,7 @@ xcer_p1 cer_n ce vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_p2 cer_n ready vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_n1 cer_n ce cer_s1 vss sg13_lv_nmos w=0.40u l=0.13u
 xcer_n2 cer_s1 ready vss vss sg13_lv_nmos w=0.40u l=0.13u
+* input devices six times the feedback width, so a rising READY overrides the held state quickly
 xen_ip1 en_ip cer_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xen_ip2 en clk en_ip vdd sg13_lv_pmos w=0.90u l=0.13u
 xen_in2 en clk_n en_in vss sg13_lv_nmos w=0.60u l=0.13u
@@ -78,6 +79,7 @@ xactqn_n2 actqn_s1 ready actqn_s2 vss sg13_lv_nmos w=0.40u l=0.13u
 xactqn_n3 actqn_s2 act_q vss vss sg13_lv_nmos w=0.40u l=0.13u
 xactb1_p act_b act_q vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xactb1_n act_b act_q vss vss sg13_lv_nmos w=0.40u l=0.13u
+* act drives the control's act inverter and write-enable NAND on the gated rail
 xactb2_p act act_b vdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xactb2_n act act_b vss vss sg13_lv_nmos w=1.20u l=0.13u
 
@@ -105,10 +107,12 @@ xgrqn_n2 grant_n grant vss vss sg13_lv_nmos w=0.30u l=0.13u
 * Each sensor sees 0 V in sleep, so it draws nothing there. vvdd_lo trips near
 * 0.35 V, vvdd_low and rbl_low trip high, near 0.75 of vdd. The four inverters
 * after rbl_low give the rest of the bitline restore time, which tracks the same corner.
+* long weak PMOS against a strong NMOS puts the trip near 0.35 V
 xvlo_p vvdd_lo vvdd vdd vdd sg13_lv_pmos w=0.15u l=0.50u
 xvlo_n vvdd_lo vvdd vss vss sg13_lv_nmos w=0.60u l=0.13u
 xvup_p vvdd_up vvdd_lo vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xvup_n vvdd_up vvdd_lo vss vss sg13_lv_nmos w=0.30u l=0.13u
+* strong PMOS against a long weak NMOS puts the trip near 0.75 of vdd
 xvhi_p vvdd_low vvdd vdd vdd sg13_lv_pmos w=1.20u l=0.13u
 xvhi_n vvdd_low vvdd vss vss sg13_lv_nmos w=0.15u l=0.50u
 xvok_p vvdd_ok vvdd_low vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -151,8 +155,10 @@ xrstb_n rst ready vss vss sg13_lv_nmos w=1.20u l=0.13u
 * isolation and word line clamps, released only with READY
 * Released at the grant, the isolation would pass the collapsed data_n of the
 * output latches to q while vvdd is still coming up.
+* drives sixteen isolation NOR gates, about 38 um
 xisob_p iso ready vdd vdd sg13_lv_pmos w=3.60u l=0.13u
 xisob_n iso ready vss vss sg13_lv_nmos w=2.40u l=0.13u
+* seventeen clamp gates of 0.3 um
 xclb_p clamp ready vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xclb_n clamp ready vss vss sg13_lv_nmos w=0.60u l=0.13u
 
@@ -166,12 +172,14 @@ xvcl_p3 vclamp_n big_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xvcl_n1 vclamp_n grant vcl_s1 vss sg13_lv_nmos w=0.40u l=0.13u
 xvcl_n2 vcl_s1 small_n vcl_s2 vss sg13_lv_nmos w=0.40u l=0.13u
 xvcl_n3 vcl_s2 big_n vss vss sg13_lv_nmos w=0.40u l=0.13u
+* clamp gate of 4 um
 xvclb_p vclamp vclamp_n vdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xvclb_n vclamp vclamp_n vss vss sg13_lv_nmos w=1.20u l=0.13u
 xhsm_p1 small_n grant_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xhsm_p2 small_n vclamp_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xhsm_n1 small_n grant_n hsm_s1 vss sg13_lv_nmos w=0.60u l=0.13u
 xhsm_n2 hsm_s1 vclamp_n vss vss sg13_lv_nmos w=0.60u l=0.13u
+* 3.6 um series NMOS bring the 540 um stage on within 4 to 6 ns (header bench)
 xhbg_p1 big_n grant_n vdd vdd sg13_lv_pmos w=3.00u l=0.13u
 xhbg_p2 big_n vclamp_n vdd vdd sg13_lv_pmos w=3.00u l=0.13u
 xhbg_p3 big_n vvdd_ok vdd vdd sg13_lv_pmos w=3.00u l=0.13u
