@@ -133,9 +133,10 @@ The tests and the whole sign-off, as CI runs them (about 25 minutes on 8 cores):
 sweeps of `doc/sweeps/`.
 `make netlists` types out the generated netlists and benches again: `cells/row_decoder.sp` by
 `scripts/gen_row_decoder.py`, `cells/murrep.sp` and `cells/murrep_critical.sp` by
-`scripts/gen_tops.py`, and the macro benches by `scripts/gen_benches.py`. The other blocks in
-`cells/` and the benches `read`, `snm`, `write`, `drv`, `sense`, `decoder` and `header` are written
-by hand.
+`scripts/gen_tops.py`, the macro benches by `scripts/gen_benches.py`, and the sleep and wake case
+benches by `scripts/gen_cases.py`. The other blocks in
+`cells/` and the benches `read`, `snm`, `write`, `drv`, `sense`, `decoder` and `header` have no
+generator and are edited directly.
 
 ## Benches
 
