@@ -54,6 +54,20 @@ def sums(name, terms, size=16):
     return lines + [f"let {name} = " + " + ".join(pieces)]
 
 
+def control_start(level_ns=1):
+    """Opening of every .control block: the run, its CPU time, and half the supply as the logic threshold."""
+    return [".control", "run", "rusage time", f"meas tran supply_level find v(vdd) at={level_ns:g}n", "let half = supply_level / 2"]
+
+
+def clock_after_ready(lines):
+    """Drive clk from READY instead of its own buffer, so that the first edge after wake follows READY."""
+    lines = [line for line in lines if not line.startswith(("xdrv_clk ", "xdrv_wake_window "))]
+    return lines + ["* the first clock edge follows READY through a kit delay cell and two kit gates",
+                    "xready_delay ready_late ready vdd_io 0 sg13g2_dlygate4sd3_1",
+                    "xready_edge ready_edge ready_late wake_window_src vdd_io 0 sg13g2_and2_1",
+                    "xclock_merge clk ready_edge clk_src vdd_io 0 sg13g2_or2_1", ""]
+
+
 def edge(cycle):
     return START_NS + cycle * PERIOD_NS
 
@@ -93,7 +107,7 @@ def bench(title, ops, current_window=None):
     lines += ["* start awake and idle, every real cell at 0"]
     lines += awake_state(TOP, {row: [0] * COLUMNS for row in range(ROWS)}) + [""]
     lines += [".save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)) + " i(vsupply)", f".tran 0.5n {stop:.3f}n", ""]
-    lines += [".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2", ""]
+    lines += control_start() + [""]
     lines += ["* only the 31 real bits of the critical row and column are compared", *measures]
     lines += sums("bit_errors", terms) + [f"let bits_checked = {checked}", "print bit_errors bits_checked"]
     if current_window:
@@ -133,8 +147,7 @@ def access_bench():
     lines += ["* word 15 holds its checkerboard, every output latch the opposite"]
     lines += awake_state(top, {word: bits}, outputs=inverse(bits)) + [""]
     lines += [".save v(clk) v(vdd) v(xdut.wl15) v(xdut.rwl) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), ".tran 0.2n 8n", ""]
-    lines += [".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
-              "meas tran t_clock when v(clk)=$&half rise=1",
+    lines += control_start() + ["meas tran t_clock when v(clk)=$&half rise=1",
               "meas tran t_wordline when v(xdut.wl15)=$&half rise=1",
               "meas tran t_replica when v(xdut.rwl)=$&half rise=1", ""]
     lines += ["* the last output bit to settle sets the access time"]
@@ -163,20 +176,14 @@ def wake_bench():
     waves.set("we", 14.0, 0)
     waves.set("wake_window", 28.0, 1)
     waves.set("sleep", 30.0, 0)
-    lines = common("sleep and wake of the whole murrep", top, waves)
-    lines = [line for line in lines if not line.startswith("xdrv_clk ") and not line.startswith("xdrv_wake_window ")]
-    lines += ["* the first clock edge follows READY through a kit delay cell and two kit gates",
-              "xready_delay ready_late ready vdd_io 0 sg13g2_dlygate4sd3_1",
-              "xready_edge ready_edge ready_late wake_window_src vdd_io 0 sg13g2_and2_1",
-              "xclock_merge clk ready_edge clk_src vdd_io 0 sg13g2_or2_1", ""]
+    lines = clock_after_ready(common("sleep and wake of the whole murrep", top, waves))
     stored = {row: checkerboard(row) for row in range(ROWS)}
     lines += ["* every cell holds its checkerboard"] + awake_state(top, stored) + [""]
     expected = dict(stored)
     expected[word] = written
     lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS))]
     lines += [".save " + " ".join(f"v(xdut.xcolumn{c}.xcell{r}.q)" for r in range(ROWS) for c in range(COLUMNS))]
-    lines += [".tran 0.5n 60n", "", ".control", "run", "rusage time", "meas tran supply_level find v(vdd) at=1n", "let half = supply_level / 2",
-              "meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
+    lines += [".tran 0.5n 60n", ""] + control_start() + ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
               "let supply_current = -i(vsupply)", "meas tran inrush_peak max supply_current from=30n to=50n",
               "meas tran array_low min v(vdd) from=30n to=50n", ""]
     lines += ["* the read on the first edge after READY"]
@@ -242,8 +249,7 @@ def powerup_bench():
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(0, COLUMNS, 2)),
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(1, COLUMNS, 2)), ""]
     lines += [".save v(vdd) v(ready) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), f".tran 0.5n {start + 40:.0f}n uic", "",
-              ".control", "run", "rusage time", f"meas tran supply_level find v(vdd) at={start - 10:.0f}n", "let half = supply_level / 2",
-              f"meas tran ready_before find v(ready) at={start - 2:.0f}n"]
+             ] + control_start(start - 10) + [f"meas tran ready_before find v(ready) at={start - 2:.0f}n"]
     terms = [level_error("ready_before", 1)]
     for c in range(COLUMNS):
         lines.append(f"meas tran q{c}_read find v(q{c}) at={start + 38:.0f}n")
