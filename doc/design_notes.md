@@ -38,8 +38,20 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **The macro bench stopped with 'timestep too small' at ss_cold.** At 530 ns the step control collapsed on the node vdd (macro bench, ss_cold), and the same happened in the sleep_race bench at sf_cold and the sleep_short bench at tt with a 3 ns pulse. The kit's MIM capacitor model, used as bench decoupling on vdd, has 55 mOhm in series, a pole at a fraction of a picosecond that the reltol of 1e-3 could not follow. The same deck cut at 560 ns ran through with no decoupling capacitor and with a plain kit capacitor in its place. The macro benches now feed vdd through its 2 ohm source impedance alone, so the supply current they print is not smoothed by a capacitor either.
 
-**Without the capacitor the step control still stalled on vdd, at sf_cold (166 ns) and at ss_cold (930 ns).** Four settings were tried on the full macro bench at both corners, by hand outside signoff. The trapezoidal method stalled too, at 147 ns (ss_cold) and 488 ns (sf_cold). Gear with reltol 1e-3 and looser absolute tolerances (vntol 1e-5, abstol 1e-11) ran both corners through with no bit error, in about 21 CPU minutes each on a loaded machine. The large transients now use those options.
+**Without the capacitor the step control still stalled on vdd, at sf_cold (166 ns) and at ss_cold (930 ns).** Five settings were started on the full macro bench at both corners, by hand outside signoff, and two of them finished. The trapezoidal method stalled too, at 147 ns (ss_cold) and 488 ns (sf_cold). Gear with reltol 1e-3 and looser absolute tolerances (vntol 1e-5, abstol 1e-11) ran both corners through with no bit error, in about 21 CPU minutes each on a loaded machine. The other three (more Newton iterations, reltol 1e-4 alone, and a plain kit capacitor on vdd) were stopped unfinished once that result was in. The large transients now use those options.
 
 **The powerup bench stalled at ss_cold when the READY latch flipped at 0.72 V on the ramp.** Every setting that kept a 2 ns largest step stalled there, at 611 to 671 ns, both reltol values, more Newton iterations and a shunt on every node among them. The operating point at 0 V also failed once the decoupling capacitor was gone. The bench now starts from the state at 0 V with `uic` and limits the step to 0.5 ns, and a run to 700 ns went through (by hand, outside signoff).
 
 **12 of the 150 read runs stalled in CI.** The read bench set only the cell under test by `.ic`, so the other 15 cells of the column started at whatever the operating point gave, and with mismatch some sat near their metastable point. At reltol 1e-3 nine runs stalled in the first nanosecond as those cells fell to one side, and at 1e-4 two ss_cold samples failed their operating point. Three more stalled at an access edge at 1e-3 (fs_hot sample 10, ss_cold samples 10 and 24). Every cell of the column now starts from `.ic`, and the read bench keeps the project's reltol of 1e-4, which ran all twelve through by hand (about 40 CPU seconds each).
+
+## Bitcell
+
+**Write margin was 172 mV at sf_cold (mean minus three sigma), under the 200 mV target.** The 0.20 um access device of the first cut was too weak against the pull-up. The access is now 0.31 um, as wide as the pull-down on one straight active, and the pull-up is 0.15 um long, for 248 mV (write bench, 30 samples). Read SNM stays at 108 mV or more.
+
+**A longer access device leaked more instead of less.** At 0.31 um width, access lengths of 0.20, 0.30 and 0.40 um gave 3.1, 5.1 and 6.3 nA a cell at ff_hot, while the drive fell only from 67 to 65 uA between 0.13 and 0.25 um (ss_cold), which points to the halo implant. Every cell device stays at minimum length but the pull-up.
+
+**The retention voltage at the cold corners was set by the simulator.** Near retention the cell currents are femtoamperes, so ngspice's default gmin decided the state and the result followed the previous solution. The drv bench sets gmin to 1e-18 and abstol to 1e-15, and its forcing resistors are 1e18 ohm when off.
+
+**The read butterfly showed a false lobe at ff_hot.** Beyond the stable points the two curves separate again by the read disturb voltage, 169 mV there against a real lobe of 157 mV. Each lobe is now searched on its own half of the rotated axis (snm bench).
+
+**A collapsed hold lobe still measured a few microvolts.** A test for a lobe above zero could pass a dead cell, so the drv bench asks for more than 1 mV, which adds about 2 mV to the retention voltage.
