@@ -1,12 +1,13 @@
 # murrep build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists test signoff check macro sweeps clean
+.PHONY: all netlists layout render test signoff check macro sweeps crossings clean
 
-all: netlists
+all: netlists layout
 
 # generated netlists and benches, typed out from their scripts
 netlists:
@@ -15,12 +16,20 @@ netlists:
 	$(PYTHON) scripts/gen_benches.py benches
 	$(PYTHON) scripts/gen_cases.py benches
 
+# the drawn column, build/gds/column.gds
+layout:
+	$(KLAYOUT_PYTHON) layout/column.py
+
+# the pictures of the drawn column in doc/
+render: layout
+	$(KLAYOUT_PYTHON) layout/render.py
+
 # the committed netlists are compared with fresh ones before anything regenerates them
 test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: netlists
+signoff: netlists layout
 	@echo "== open items, signoff/pending"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
@@ -28,16 +37,63 @@ signoff: netlists
 check: test signoff
 
 # the main job: the macro bench at the typical corner
-macro: netlists
+macro: netlists layout
 	$(SIGNOFF) sim signoff/murrep.toml macro --corner tt
 
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,sf_hot,fs_cold,ss_cold_passive_best,ff_hot_passive_worst
+CROSSING_RUNS := "blocks:snm write drv sense decoder header:" "read:read:--samples 0" "sleep_short:sleep_short:"
+crossings: netlists layout
+	mkdir -p doc/crossings
+	@for run in $(CROSSING_RUNS); do \
+		name=$${run%%:*}; rest=$${run#*:}; benches=$${rest%%:*}; extra=$${rest#*:}; \
+		command="$(SIGNOFF) sim crossings/murrep_crossings.toml $$benches --corner $(CROSSINGS) -j 4 $$extra --out build/crossings/$$name"; \
+		echo "== $$name: $$command"; \
+		{ echo "# $$command"; $$command 2>&1; echo "# exit $$?"; } > doc/crossings/$$name.txt; \
+		tail -n 3 doc/crossings/$$name.txt; done
+
 # sweeps too long for CI, their printed figures kept in doc/sweeps/, failures too
-sweeps: netlists
+# Each record starts with the command that wrote it, and a failed run still leaves its record.
+SWEEP = $(SIGNOFF) sim signoff/murrep.toml
+RECORD = sh -c 'record=$$1; shift; echo "$$*" > "$$record"; "$$@" >> "$$record" 2>&1' record
+# signoff's line for a run stops after 30 figures, so benches that print many also get their last ones from each log
+FIGURES = sh -c 'runs=$$1; shift; echo "figures from each run.log in $$runs/spec"; \
+	for run in $$runs/spec/*/*/; do line="$$(basename $$run):"; for name in "$$@"; do \
+	value=$$(sed -n "s/^$$name = //p" $$run/run.log | head -n 1); line="$$line $$name=$${value:-missing}"; done; \
+	echo "$$line"; done' figures
+
+.PHONY: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep sleep_state
+sweeps: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep
+
+ready_sweep: netlists layout
+	-$(RECORD) doc/sweeps/ready_race_tt.txt $(SWEEP) ready_race --corner tt -j 4 --out build/sweeps/ready_race \
+		--at clock_offset=-1,-0.5,-0.2,0,0.1,0.2,0.3,0.5,1
+
+vvdd_sweep: netlists layout
+	-$(RECORD) doc/sweeps/vvdd_force_ff_hot.txt $(SWEEP) vvdd_force --corner ff_hot -j 4 --out build/sweeps/vvdd_force \
+		--at vvdd_force=0,0.2,0.4,0.6,0.8,1.0,1.2,1.32
+
+sleep_sweep: netlists layout
+	-$(RECORD) doc/sweeps/wake_sleep_offset_tt.txt $(SWEEP) wake --corner tt -j 4 --out build/sweeps/wake \
+		--at sleep_offset=-1,-0.2,0,0.1,0.3,1,3
+	$(FIGURES) build/sweeps/wake t_wake_ns t_ready_ns bit_errors clock_high_errors winner t_grant_ns t_vvdd_low_ns \
+		>> doc/sweeps/wake_sleep_offset_tt.txt
+
+race_sweep: netlists layout
+	-$(RECORD) doc/sweeps/sleep_race_tt.txt $(SWEEP) sleep_race --corner tt -j 4 --out build/sweeps/sleep_race \
+		--at sleep_offset=-1,-0.2,0,0.05,0.07,0.1,0.2,0.3,1,3
+
+short_sweep: netlists layout
+	-$(RECORD) doc/sweeps/sleep_short_tt.txt $(SWEEP) sleep_short --corner tt -j 4 --out build/sweeps/sleep_short \
+		--at sleep_width=0.45,0.55,0.65,1.0,2.5,3.0,3.5
+	$(FIGURES) build/sweeps/sleep_short bit_errors read_sleep_errors vvdd_min_mv t_grant_ns release_after_grant_ns \
+		q_lead_ns >> doc/sweeps/sleep_short_tt.txt
+
+# the long run that the wake and sleep benches take their start state from
+sleep_state: netlists
 	mkdir -p doc/sweeps
-	-$(SIGNOFF) sim signoff/murrep.toml sleep_race --corner tt -j 4 --out build/sweeps/sleep_race \
-		--at sleep_offset=-1,-0.2,0,0.05,0.07,0.1,0.2,0.3,1,3 > doc/sweeps/sleep_race_tt.txt 2>&1
-	-$(SIGNOFF) sim signoff/murrep.toml sleep_short --corner tt -j 4 --out build/sweeps/sleep_short \
-		--at sleep_width=0.45,0.55,0.65,1.0,2.5,3.0,3.5 > doc/sweeps/sleep_short_tt.txt 2>&1
+	-$(SIGNOFF) sim signoff/murrep.toml sleep_state --corner tt,ff_hot -j 3 --out build/sweeps/sleep_state \
+		> doc/sweeps/sleep_state.txt 2>&1
 
 clean:
 	rm -rf build

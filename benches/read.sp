@@ -41,10 +41,10 @@ xwrite d15 hold hold_n wr_en bl blb vvdd vdd 0 write_driver
 xout out outb sae_n rst iso q vvdd vdd 0 output_latch
 xcapture qff qffn clk q vdd_io vdd_io 0 sg13g2_dfrbp_1
 
-* bitline and replica wires
-xbl_wire bl 0 cparasitic c=10f
-xblb_wire blb 0 cparasitic c=10f
-xrbl_wire rbl 0 cparasitic c=10f
+* replica bitline wire, as the drawn column's bitline
+* The drawn column brings its own bitlines and word line segments. The estimates of the lines that
+* are not drawn are nominal, as the extraction is, so each is divided by the cap-corner factor.
+xrbl_wire rbl 0 cparasitic c={9.7e-15/cap_cpara}
 
 * word lines, the other 15 columns' access gates as one device each
 xwl_load0 0 wl0 0 0 sg13_lv_nmos w=9.30u l=0.13u
@@ -63,9 +63,10 @@ xwl_load12 0 wl12 0 0 sg13_lv_nmos w=9.30u l=0.13u
 xwl_load13 0 wl13 0 0 sg13_lv_nmos w=9.30u l=0.13u
 xwl_load14 0 wl14 0 0 sg13_lv_nmos w=9.30u l=0.13u
 xwl_load15 0 wl15 0 0 sg13_lv_nmos w=9.30u l=0.13u
-xwl_wire15 wl15 0 cparasitic c=10f
+* word line 15 across the other 15 columns, the replica row across all 16
+xwl_wire15 wl15 0 cparasitic c={21.0e-15/cap_cpara}
 xrwl_load 0 rwl 0 0 sg13_lv_nmos w=8.68u l=0.13u
-xrwl_wire rwl 0 cparasitic c=10f
+xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}
 
 * the other 15 columns on the control outputs, as summed gates
 * precharge gates 1.3 um each, write pull-downs 2.4 um each, data latch clocks, sense enable of the
@@ -81,17 +82,23 @@ xhold_load_np vvdd hold_n vvdd vdd sg13_lv_pmos w=2.25u l=0.13u
 xsaen_load_n 0 sae_n 0 0 sg13_lv_nmos w=9.0u l=0.13u
 xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 
-* awake and idle, the cell under test at 0
+* awake and idle, every latch and storage node defined
+* Each state element is set here, so no mismatch draw leaves the operating point to find a
+* metastable solution on its own. The latches that are transparent while idle (input, data
+* and the flip-flop's master) follow their inputs and need none.
 .ic v(xsleep.grant)=0 v(xsleep.grant_n)={vdd} v(xsleep.ready_q)={vdd} v(xsleep.ready_qn)=0
 .ic v(xsleep.act_q)=0 v(xsleep.act_qn)={vdd} v(xsleep.armed)={vdd} v(xsleep.armed_n)=0
+.ic v(xsleep.mx_s_n)={vdd} v(xsleep.mx_a_n)={vdd}
 .ic v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
-.ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
-* the other cells of the column alternate, so none starts the operating point at its metastable point
+.ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcapture.net5)=0 v(xcapture.net2)={vdd}
+* the cell under test at 0, the other cells of the column alternating
+.ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
 .ic v(xcolumn.xcell0.q)={0*vdd} v(xcolumn.xcell0.qb)={1*vdd} v(xcolumn.xcell1.q)={1*vdd} v(xcolumn.xcell1.qb)={0*vdd} v(xcolumn.xcell2.q)={0*vdd} v(xcolumn.xcell2.qb)={1*vdd} v(xcolumn.xcell3.q)={1*vdd} v(xcolumn.xcell3.qb)={0*vdd} v(xcolumn.xcell4.q)={0*vdd} v(xcolumn.xcell4.qb)={1*vdd} v(xcolumn.xcell5.q)={1*vdd} v(xcolumn.xcell5.qb)={0*vdd} v(xcolumn.xcell6.q)={0*vdd} v(xcolumn.xcell6.qb)={1*vdd} v(xcolumn.xcell7.q)={1*vdd} v(xcolumn.xcell7.qb)={0*vdd} v(xcolumn.xcell8.q)={0*vdd} v(xcolumn.xcell8.qb)={1*vdd} v(xcolumn.xcell9.q)={1*vdd} v(xcolumn.xcell9.qb)={0*vdd} v(xcolumn.xcell10.q)={0*vdd} v(xcolumn.xcell10.qb)={1*vdd} v(xcolumn.xcell11.q)={1*vdd} v(xcolumn.xcell11.qb)={0*vdd} v(xcolumn.xcell12.q)={0*vdd} v(xcolumn.xcell12.qb)={1*vdd} v(xcolumn.xcell13.q)={1*vdd} v(xcolumn.xcell13.qb)={0*vdd} v(xcolumn.xcell14.q)={0*vdd} v(xcolumn.xcell14.qb)={1*vdd}
 
 .save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
-* The project's reltol of 1e-4 is kept here: at 1e-3 a few mismatch samples stalled the step
-* control at an access edge.
+* The large transients' tolerances halve the run time for about 3% in the split. At reltol
+* 1e-3 alone the step control stalled on vdd, as in the macro benches.
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12
 .tran 0.5n 34n
 
 .control

@@ -1,28 +1,31 @@
 * murrep 6T bitcell
 .subckt bitcell bl blb wl vdd vss
 
-* Shared diffusions follow the kit's own contacted lengths (0.38 um between two
-* gates, 0.34 um at an unshared end). A diffusion shared by two devices is
-* split in half, so each side gets W x 0.19 um and W + 0.38 um of perimeter.
-* The bitline, vss and vdd contacts are shared with the neighbouring cell and
-* the q/qb contact is shared between access and pull-down.
+* Junctions are the drawn diffusions. A contact between two gates takes 0.38 um
+* and an unshared contacted end 0.34 um. A diffusion shared by two devices is
+* split in half, so the bitline and vss sides get W x 0.19 um and W + 0.38 um of
+* perimeter, shared with the mirrored neighbour. The q/qb diffusion between
+* access and pull-down is 0.515 um long, because the two Via1 landings of the
+* cross-coupling link need 0.22 um between them.
 
 * access
 * Same straight active as the pull-down. At minimum length the halo keeps its
 * leakage lowest, and a longer access would barely lose drive in this kit.
-xax_l bl wl q vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0589p ps=0.69u
-xax_r blb wl qb vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0589p ps=0.69u
+xax_l bl wl q vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0798p ps=0.825u
+xax_r blb wl qb vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0798p ps=0.825u
 
 * pull-down
 * Width kept from the first cut. Read margin comes from the access source
 * riding up on q, not from a width ratio.
-xpd_l q qb vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0589p ps=0.69u
-xpd_r qb q vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0589p pd=0.69u as=0.0589p ps=0.69u
+xpd_l q qb vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0798p pd=0.825u as=0.0589p ps=0.69u
+xpd_r qb q vss vss sg13_lv_nmos w=0.31u l=0.13u ad=0.0798p pd=0.825u as=0.0589p ps=0.69u
 
 * pull-up
-* Minimum width, lengthened to 0.15 um to lose the write fight against the
-* access device at sf_cold.
-xpu_l q qb vdd vdd sg13_lv_pmos w=0.15u l=0.15u ad=0.051p pd=0.98u as=0.0285p ps=0.53u
-xpu_r qb q vdd vdd sg13_lv_pmos w=0.15u l=0.15u ad=0.051p pd=0.98u as=0.0285p ps=0.53u
+* 0.30 um is the narrowest straight active that carries a contact, and it
+* keeps the one poly line of each inverter at 0.13 um. At that width the
+* pull-up still loses the write fight against the access device at sf_cold.
+* The q drain is an unshared contacted end, the vdd source is shared.
+xpu_l q qb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p pd=1.28u as=0.057p ps=0.68u
+xpu_r qb q vdd vdd sg13_lv_pmos w=0.30u l=0.13u ad=0.102p pd=1.28u as=0.057p ps=0.68u
 
 .ends bitcell

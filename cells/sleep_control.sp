@@ -21,10 +21,15 @@ xen_fp1 en_fp en_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xen_fp2 en clk_n en_fp vdd sg13_lv_pmos w=0.15u l=0.13u
 xen_fn2 en clk en_fn vss sg13_lv_nmos w=0.15u l=0.13u
 xen_fn1 en_fn en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The edge claims the mutual exclusion only while armed, which falls as soon as act
+* is set and rises again only while clk is low. A clock held high after its access
+* thus lets the grant through and cannot start a second access.
 xracc_p1 racc_n clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xracc_p2 racc_n en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xracc_n1 racc_n clk racc_s1 vss sg13_lv_nmos w=0.40u l=0.13u
-xracc_n2 racc_s1 en vss vss sg13_lv_nmos w=0.40u l=0.13u
+xracc_p3 racc_n armed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xracc_n1 racc_n clk racc_s1 vss sg13_lv_nmos w=0.60u l=0.13u
+xracc_n2 racc_s1 en racc_s2 vss sg13_lv_nmos w=0.60u l=0.13u
+xracc_n3 racc_s2 armed vss vss sg13_lv_nmos w=0.60u l=0.13u
 xraccinv_p racc racc_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xraccinv_n racc racc_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 
@@ -44,18 +49,19 @@ xfs_n g_sleep mx_s_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xfa_p g_acc mx_a_n mx_s_n vdd sg13_lv_pmos w=0.45u l=0.13u
 xfa_n g_acc mx_a_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 
-* access state, set once per gated clock edge, reset by done
+* access state, set once per clock edge, reset by done
 * done enters only through a gate that READY holds, so a collapsed rail cannot
 * reach the latch, and the access is held in reset until READY.
-xgaccinv_p g_acc_n g_acc vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xgaccinv_n g_acc_n g_acc vss vss sg13_lv_nmos w=0.30u l=0.13u
-xarm_p1 arm_s1 act vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xarm_p2 armed armed_n arm_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
+* armed is cleared by act and by the grant, and set again only while clk is low
+xarm_p1 arm_s1 act vdd vdd sg13_lv_pmos w=1.35u l=0.13u
+xarm_p2 arm_s2 grant arm_s1 vdd sg13_lv_pmos w=1.35u l=0.13u
+xarm_p3 armed armed_n arm_s2 vdd sg13_lv_pmos w=1.35u l=0.13u
 xarm_n1 armed act vss vss sg13_lv_nmos w=0.30u l=0.13u
-xarm_n2 armed armed_n vss vss sg13_lv_nmos w=0.30u l=0.13u
-xarmn_p1 armn_s1 g_acc_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xarm_n2 armed grant vss vss sg13_lv_nmos w=0.30u l=0.13u
+xarm_n3 armed armed_n vss vss sg13_lv_nmos w=0.30u l=0.13u
+xarmn_p1 armn_s1 clk_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xarmn_p2 armed_n armed armn_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xarmn_n1 armed_n g_acc_n vss vss sg13_lv_nmos w=0.30u l=0.13u
+xarmn_n1 armed_n clk_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xarmn_n2 armed_n armed vss vss sg13_lv_nmos w=0.30u l=0.13u
 xacts_p1 act_s_n g_acc vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xacts_p2 act_s_n armed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -84,12 +90,18 @@ xactb2_p act act_b vdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xactb2_n act act_b vss vss sg13_lv_nmos w=1.20u l=0.13u
 
 * sleep grant, held until vvdd is down even if SLEEP falls
+* The grant also waits for done to fall, by when the output latches have taken a
+* read's data, so Q shows that data before it is forced low.
+xdonei_p done_i act_r_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xdonei_n done_i act_r_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgsinv_p g_sleep_n g_sleep vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xgsinv_n g_sleep_n g_sleep vss vss sg13_lv_nmos w=0.30u l=0.13u
-xgset_p1 gset_s1 g_sleep_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xgset_p2 grant_s act_q gset_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
+xgset_p1 gset_s1 g_sleep_n vdd vdd sg13_lv_pmos w=1.35u l=0.13u
+xgset_p2 gset_s2 act_q gset_s1 vdd sg13_lv_pmos w=1.35u l=0.13u
+xgset_p3 grant_s done_i gset_s2 vdd sg13_lv_pmos w=1.35u l=0.13u
 xgset_n1 grant_s g_sleep_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgset_n2 grant_s act_q vss vss sg13_lv_nmos w=0.30u l=0.13u
+xgset_n3 grant_s done_i vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgrst_p1 grst_s1 sleep vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xgrst_p2 grant_r vvdd_up grst_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
 xgrst_n1 grant_r sleep vss vss sg13_lv_nmos w=0.30u l=0.13u

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan,
 working concrete cases through it by reading and arithmetic. A second review of the same plan
-added the cases S1 to S5. Each finding is listed with its failing case, its severity, the fix and
-the test or run that covers it. A test that is not built yet stands in ``signoff/pending`` under
-the key given here.
+added the cases S1 to S5. The first landing was then reviewed by reading its netlists and benches,
+re-running CI and probing waveforms (T1 to T5), and the layout plan against the kit's rules (T6
+to T10). Each finding is listed with its failing case, its severity, the fix and the test or run
+that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given
+here.
 
 .. list-table::
    :header-rows: 1
@@ -58,16 +60,16 @@ the key given here.
      - An NMOS clamp holds VVDD at VSS in sleep. The VDD-side sensors on VVDD and on the
        replica bitline see 0 V in sleep. Every VVDD signal enters a VDD gate that the grant or
        READY holds (done into the access latch, data_n into the Q isolation).
-     - sleep bench at ff_hot (retention_current). The forced-VVDD sweep is not built yet
-       (``vvdd_sweep``).
+     - sleep bench at ff_hot (retention_current). ``make vvdd_sweep`` forces VVDD from 0 to
+       1.32 V with the header off at ff_hot (doc/sweeps/vvdd_force_ff_hot.txt).
    * - R6
      - serious
      - READY from a 95% rail detector let the first CLK start a read on unrestored bitlines.
      - READY is set on VDD only after VVDD and the replica bitline are both sensed high, plus
        four gate delays. The CLK gating latch takes READY only while CLK is low.
-     - wake bench: the first CLK follows READY through three kit gates, at every corner. The
-       sweep of that edge from READY - 1 ns to READY + 1 ns is not built yet
-       (``ready_sweep``).
+     - wake bench: the first CLK follows READY through a kit delay cell, at every corner.
+       ``make ready_sweep`` moves the first edge from READY - 1 ns to READY + 1 ns at tt
+       (doc/sweeps/ready_race_tt.txt).
    * - R7
      - serious
      - SLEEP one flop delay after the CLK of a write clamped the wordlines mid-write.
@@ -75,8 +77,8 @@ the key given here.
        access state lives on VDD, and the grant waits for it to clear. The replica wordline is
        never clamped during an access.
      - wake bench writes word 15 with SLEEP at CLK + 0.3 ns, then sleeps, wakes and reads it,
-       at every corner. The sweep from CLK - 1 ns to CLK + 3 ns is not built yet
-       (``sleep_sweep``).
+       at every corner. ``make sleep_sweep`` moves SLEEP from CLK - 1 ns to CLK + 3 ns on the
+       whole macro at tt (doc/sweeps/wake_sleep_offset_tt.txt).
    * - R8
      - serious
      - Replica cells with random power-up data could stop done forever, and the sleep control
@@ -109,8 +111,10 @@ the key given here.
    * - R13
      - minor
      - Nothing locked makes the drawn column pass DRC and LVS.
-     - The read_access row names the column. The drawn column is not built yet.
-     - ``column_layout`` in the pending list.
+     - The read_access row names the column, which has its layout key in
+       ``signoff/murrep.toml``, and ``signoff/column.toml`` (kind analog) holds its DRC, LVS and
+       the project's row ``column_read``.
+     - ``signoff run signoff/column.toml`` (DRC, LVS, column_read, tie_distance, wide_spacing).
    * - S1
      - serious
      - At ss_cold SLEEP rising 0.05 ns after the CLK of a write was granted before the control
@@ -154,4 +158,78 @@ the key given here.
        grant, before a user clocked 20 ns later captures it.
      - The port table states that Q is valid until the sleep grant and that SLEEP must stay low
        until the read data has been captured.
-     - The bench case of a read followed by SLEEP is not built yet (``sleep_after_read``).
+     - The project's row ``sleep_after_read`` (sleep_short bench, every corner): a read with
+       SLEEP 0.3 ns after its edge, Q checked at the grant and the cells asleep.
+   * - T1
+     - serious
+     - The wake bench slept about 28 ns and the sleep bench 600 ns, so the bitlines and the
+       replica bitline were still at 0.44 V at wake, a state that a sleep of milliseconds never
+       leaves.
+     - Both benches start asleep from the long-sleep state by ``.ic``: the bitlines at 38 mV and
+       the replica bitline at 1.6 mV, the lowest values that a 10 ms run of the whole macro
+       settled to (tt and ff_hot, doc/sweeps/sleep_state.txt). The cold corners start from the
+       same values.
+     - wake, wake_retention and retention_current rows at their corners, from that state.
+   * - T2
+     - serious
+     - The whole CI spent about 185 CPU minutes, about 95 minutes on a 2-core machine before the
+       layout, the model and the faults were added.
+     - The read bench starts from a fully defined state and uses the large transients'
+       tolerances, about 15 s a run instead of 21 to 43 s, with the same rows and samples.
+     - The CPU table and its sum in the README, from the final CI run.
+   * - T3
+     - serious
+     - With CLK held high after a write, sleep was never granted, because the edge held the
+       mutual exclusion while CLK was high.
+     - The edge claims the mutual exclusion only while ``armed`` is high. ``armed`` falls when
+       the access state is set and is set again only while CLK is low, so a held-high clock
+       starts no second access. The grant also waits for done to fall.
+     - The project's row ``sleep_clock_high`` (wake bench, every corner): a write with SLEEP
+       0.3 ns after its edge and CLK held high, VVDD below a tenth of VDD within 10 ns of the
+       edge and before CLK falls, wake, the word read back.
+   * - T4
+     - serious
+     - One of 40 read-bench runs at ss_cold with seed 4242 failed its operating point, because
+       the latches were left to the operating point with mismatch.
+     - Every latch and storage node of the read bench is set by ``.ic``.
+     - ``signoff sim signoff/murrep.toml read --corner ss_cold --samples 40 --seed 4242``: 40 of
+       40 runs finished, 0 read errors, worst split 579 mV (doc/runs/read_ss_cold_seed4242.txt).
+   * - T5
+     - minor
+     - 8 of 30 drv runs at ss_cold reached their operating point through ngspice's transient
+       fallback.
+     - With the drawable cell the DC converges directly. A nodeset was tried and made 13 of 150
+       runs fall back, so it was not kept (doc/design_notes.md).
+     - drv row, 150 runs with no "Transient op" in any run log
+       (``signoff sim signoff/murrep.toml drv``).
+   * - T6
+     - serious
+     - The 0.15 um pull-up cannot carry a contact on a straight active.
+     - The pull-up is a straight 0.30 um active at 0.13 um. Junctions come from the drawn
+       diffusion. snm, write and drv were rerun at every corner with 30 samples before drawing.
+     - read_snm, write_margin and drv rows; LVS of the column.
+   * - T7
+     - serious
+     - One straight poly line gives the pull-up and the pull-down of an inverter one length.
+     - Every cell device is 0.13 um long, so each inverter's gate is one straight rectangle.
+     - LVS of the column (``signoff run signoff/column.toml``).
+   * - T8
+     - minor
+     - Dummy poly at the array edge could break Gat.d or form floating devices.
+     - The dummy poly lies 0.07 um beyond the unshared diffusion ends and is tied to vss.
+     - DRC and LVS of the column.
+   * - T9
+     - serious
+     - The estimated wire loads would count the drawn column's word line and bitlines twice,
+       and the estimates followed the cap corner while the extraction does not.
+     - The estimates that the extraction holds were dropped. The others are derived from the
+       extracted capacitance per um (9.7 fF a bitline, 1.4 fF of word line a column), and are
+       written nominal, as the extraction is. The table is in doc/design_notes.md.
+     - read bench split terms before and after, every corner (doc/runs/split_terms.txt).
+   * - T10
+     - serious
+     - With the layout, the model, the faults and the self-test added, CI would pass 200 CPU
+       minutes, and the ss_cold macro run was already near the 25-minute limit of one run.
+     - A CPU budget per bench in the README, the new sleep cases folded into the wake and
+       sleep_short runs, and the ss_cold macro run timed with the extracted column.
+     - The CPU table and its sum in the README, from the final CI run.

@@ -21,8 +21,8 @@ def inverse(bits):
 class Waves:
     """Piecewise-linear input levels (0 or 1) with edges of EDGE_NS, changed at given times."""
 
-    def __init__(self, names):
-        self.events = {name: [(0.0, 0)] for name in names}
+    def __init__(self, names, high=()):
+        self.events = {name: [(0.0, int(name in high))] for name in names}
 
     def set(self, name, time_ns, level):
         if self.events[name][-1][1] != level:
@@ -48,7 +48,9 @@ def drivers(waves):
 
 RELTOL = ["* The project's reltol of 1e-4 doubles the run time of these large transients for about 3% in a split.",
           "* At 1e-3 alone the step control stalled on vdd at the cold corners, and the looser absolute tolerances cure it.",
-          ".option reltol=1e-3 vntol=1e-5 abstol=1e-11"]
+          "* The 1e12 ohm shunt on every node gives the nets that float in sleep and the dummy gates a path to ground,",
+          "* which the step control needed, for at most a few nA of supply current over the whole macro.",
+          ".option reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"]
 
 
 def supply():
@@ -92,15 +94,58 @@ def awake_state(top, words, outputs=None):
         ic[f"xdut.blb{c}"] = 1
         for row, bits in words.items():
             if real_cell(top, row, c):
-                cell = f"xdut.xcolumn{c}.xcell{row}"
-                ic[f"{cell}.q"] = bits[c]
-                ic[f"{cell}.qb"] = 1 - bits[c]
+                ic[storage_node(top, row, c)] = bits[c]
+                ic[storage_node(top, row, c, "qb")] = 1 - bits[c]
     return [".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in chunk)
             for chunk in _chunks(list(ic.items()), 6)]
 
 
+def asleep_state(top, words, floating):
+    """Start states of a macro granted sleep, with VVDD clamped, the floating nodes at given volts and every real cell from words[row]."""
+    ic = {
+        "xdut.xsleep.grant": 1, "xdut.xsleep.grant_n": 0, "xdut.xsleep.ready_q": 0, "xdut.xsleep.ready_qn": 1,
+        "xdut.xsleep.act_q": 0, "xdut.xsleep.act_qn": 1, "xdut.xsleep.armed": 0, "xdut.xsleep.armed_n": 1,
+        "xdut.xsleep.mx_s_n": 0, "xdut.xsleep.mx_a_n": 1, "xdut.vvdd": 0,
+    }
+    for row, bits in words.items():
+        for c in range(COLUMNS):
+            if real_cell(top, row, c):
+                ic[storage_node(top, row, c)] = bits[c]
+                ic[storage_node(top, row, c, "qb")] = 1 - bits[c]
+    lines = [".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in chunk) for chunk in _chunks(list(ic.items()), 6)]
+    lines += [".ic " + " ".join(f"v(xdut.{node})={volts}" for node, volts in chunk) for chunk in _chunks(list(floating.items()), 6)]
+
+    # With nominal devices every sense amplifier would power up exactly balanced, and the step
+    # control stalled there at the cold corners. latchb starts 1 mV above latch in place of the
+    # mismatch that nominal devices lack.
+    latches = {}
+    for c in range(COLUMNS):
+        latches[column_node(top, c, "xsense", "latch")] = 0
+        latches[column_node(top, c, "xsense", "latchb")] = SENSE_START_V
+    return lines + [".ic " + " ".join(f"v({node})={volts}" for node, volts in chunk) for chunk in _chunks(list(latches.items()), 6)]
+
+
+SENSE_START_V = 0.001
+
+
 def real_cell(top, row, column):
     return top == "murrep" or row == ROWS - 1 or column == COLUMNS - 1
+
+
+def drawn_column(top, column):
+    return top == "murrep" or column == COLUMNS - 1
+
+
+def column_node(top, column, instance, net):
+    """A net inside a column. The drawn columns are simulated as their flat extraction, where
+    the net xcell3/q of the schematic is named xcell3_q, and signoff does not rename probes
+    that reach into a column through the macro top."""
+    join = "_" if drawn_column(top, column) else "."
+    return f"xdut.xcolumn{column}.{instance}{join}{net}"
+
+
+def storage_node(top, row, column, side="q"):
+    return column_node(top, column, f"xcell{row}", side)
 
 
 def _chunks(items, size):

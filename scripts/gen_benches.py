@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from benchgen import (INPUTS, RELTOL, COLUMNS, PERIOD_NS, ROWS, SAMPLE_NS, SETUP_NS, STDCELLS, Waves, awake_state, checkerboard,
+from benchgen import (EDGE_NS, INPUTS, RELTOL, COLUMNS, PERIOD_NS, ROWS, SAMPLE_NS, SETUP_NS, STDCELLS, Waves, asleep_state, awake_state, checkerboard, storage_node,
                       drivers, inverse, macro_instance, output_loads, real_cell, supply)
 
 START_NS = 6.0
@@ -159,66 +159,158 @@ def access_bench():
     return "\n".join(lines) + "\n"
 
 
+# Floating nodes after a long sleep, found by a long run (sleep_state bench, 10 ms asleep, doc/sweeps).
+# The bitlines leak down through the precharge devices to the clamped rail until the cells' leakage
+# balances it: 38.01 and 38.02 mV at tt within 1 ms, 45.50 and 45.52 mV at ff_hot within 100 us. rbl
+# goes to 29.8 mV at tt and 1.6 mV at ff_hot. We take the lowest settled value of each node, because it
+# needs the most charge at wake and leaks the most in sleep. The cold corners leak too little to settle
+# within a run, so they start from the same values. bl and blb keep their small measured difference,
+# because with exactly equal bitlines the sense amplifiers power up metastable and the step control stalls.
+LONG_SLEEP = {"bl": 0.03801, "blb": 0.03802, "rbl": 0.0016}
+
+# from the write's CLK edge to VVDD below a tenth of vdd, with CLK still high: the grant waits for done,
+# then the header turns off before the clamp, about 6 ns at tt
+VVDD_LOW_LIMIT_NS = 10.0
+
+
+def long_sleep_floating(top):
+    nodes = {"rbl": LONG_SLEEP["rbl"]}
+    for c in range(COLUMNS):
+        nodes[f"bl{c}"] = LONG_SLEEP["bl"]
+        nodes[f"blb{c}"] = LONG_SLEEP["blb"]
+    return nodes
+
+
 def wake_bench():
-    """Write word 15 with SLEEP 0.3 ns after its edge, sleep, wake, read word 15 on the first edge after READY."""
+    """Wake from a long sleep and read word 15, write it with SLEEP 0.3 ns after its edge and CLK held high, wake again, read it back."""
     top, word = "murrep", ROWS - 1
-    written = inverse(checkerboard(word))
-    waves = Waves(INPUTS + ["wake_window"])
+    stored = {row: checkerboard(row) for row in range(ROWS)}
+    written = inverse(stored[word])
+    write_edge, clock_fall, second_wake, check, stop = 14.0, 30.0, 32.0, 44.0, 45.0
+    waves = Waves(INPUTS + ["wake_window"], high=("sleep",))
     waves.set("ce", 0.5, 1)
-    waves.set("we", 0.5, 1)
     for b in range(4):
         waves.set(f"a{b}", 0.5, 1)
+    waves.set("wake_window", 0.5, 1)
+    waves.set("sleep", 1.0, 0)
+    waves.set("wake_window", 12.0, 0)
+    waves.set("we", 12.5, 1)
     for c in range(COLUMNS):
-        waves.set(f"d{c}", 0.5, written[c])
-    waves.set("clk", 2.0, 1)
-    waves.set("sleep", 2.3, 1)
-    waves.set("clk", 12.0, 0)
-    waves.set("we", 14.0, 0)
-    waves.set("wake_window", 28.0, 1)
-    waves.set("sleep", 30.0, 0)
+        waves.set(f"d{c}", 12.5, written[c])
+    waves.set("clk", write_edge, 1)
+    waves.set("clk", clock_fall, 0)
+    waves.set("we", clock_fall + 1, 0)
+    waves.set("wake_window", clock_fall + 1, 1)
     lines = clock_after_ready(common("sleep and wake of the whole murrep", top, waves))
-    stored = {row: checkerboard(row) for row in range(ROWS)}
-    lines += ["* every cell holds its checkerboard"] + awake_state(top, stored) + [""]
+    lines = [line for line in lines if not line.startswith("vsleep_src ")]
+    half = EDGE_NS / 2
+    edges = [(1.0, 0), (f"{write_edge:g}+sleep_offset", 1), (second_wake, 0)]
+    points = ["0 {vdd}"] + [f"{{({time}{sign}{half:g})*1e-9}} {{{level if sign == '+' else 1 - level}*vdd}}"
+                             for time, level in edges for sign in "-+"]
+    lines += ["* SLEEP rises sleep_offset after the write's edge", f"vsleep_src sleep_src 0 pwl(" + " ".join(points) + ")",
+              ".param sleep_offset=0.3", ".csparam sleep_offset={sleep_offset}", ""]
+    lines += ["* asleep for long, every cell holding its checkerboard"]
+    lines += asleep_state(top, stored, long_sleep_floating(top)) + [""]
     expected = dict(stored)
     expected[word] = written
-    lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS))]
-    lines += [".save " + " ".join(f"v(xdut.xcolumn{c}.xcell{r}.q)" for r in range(ROWS) for c in range(COLUMNS))]
-    lines += [".tran 0.5n 60n", ""] + control_start() + ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
-              "let supply_current = -i(vsupply)", "meas tran inrush_peak max supply_current from=30n to=50n",
-              "meas tran array_low min v(vdd) from=30n to=50n", ""]
+    lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) v(xdut.xsleep.grant) " + " ".join(f"v(q{c})" for c in range(COLUMNS))]
+    lines += [".save " + " ".join(f"v({storage_node(top, r, c)})" for r in range(ROWS) for c in range(COLUMNS))]
+    # With the 0.5 ns step of the other benches the step control stalled on vdd during the wake at
+    # ss_cold, so this bench holds its step to 0.1 ns.
+    lines += [f".tran 0.5n {stop:g}n 0 0.1n", ""] + control_start() + ["let tenth = supply_level / 10"]
+    lines += ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
+              "let supply_current = -i(vsupply)", "meas tran inrush_peak max supply_current from=1n to=12n",
+              "meas tran array_low min v(vdd) from=1n to=12n", ""]
     lines += ["* the read on the first edge after READY"]
-    ones = [c for c in range(COLUMNS) if written[c]]
-    terms = []
+    first, terms = [], []
     for c in range(COLUMNS):
-        if written[c]:
-            lines.append(f"meas tran t_q{c} when v(q{c})=$&half rise=1 from=30n")
-        lines.append(f"meas tran q{c}_end find v(q{c}) at=58n")
-        terms.append(level_error(f"q{c}_end", written[c]))
-    lines += last_edge("t_last", [f"t_q{c}" for c in ones])
-    lines += ["", "* all 256 storage nodes after the wake"]
+        if stored[word][c]:
+            lines.append(f"meas tran t_q{c} when v(q{c})=$&half rise=1 from=1n")
+            first.append(f"t_q{c}")
+        lines.append(f"meas tran q{c}_first find v(q{c}) at=11.5n")
+        terms.append(level_error(f"q{c}_first", stored[word][c]))
+    lines += last_edge("t_last", first)
+    lines += ["", "* the write with CLK held high: grant and vvdd low before CLK falls",
+              "meas tran t_write_edge when v(clk)=$&half rise=2", "meas tran t_clock_fall when v(clk)=$&half fall=2",
+              "meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1 from=13n",
+              "meas tran t_vvdd_low when v(xdut.vvdd)=$&tenth fall=1 from=13n", ""]
+    lines += ["* the read after the second wake, and all 256 storage nodes"]
+    word_terms = []
+    for c in range(COLUMNS):
+        lines.append(f"meas tran q{c}_end find v(q{c}) at={check:g}n")
+        word_terms.append(level_error(f"q{c}_end", written[c]))
     for r in range(ROWS):
         for c in range(COLUMNS):
-            lines.append(f"meas tran s{r}_{c} find v(xdut.xcolumn{c}.xcell{r}.q) at=58n")
+            lines.append(f"meas tran s{r}_{c} find v({storage_node(top, r, c)}) at={check:g}n")
             terms.append(level_error(f"s{r}_{c}", expected[r][c]))
-    lines += sums("bit_errors", terms) + [f"let bits_checked = {len(terms)}",
-              "let t_wake_ns = (t_last - t_sleep_low) * 1e9", "let t_ready_ns = (t_ready - t_sleep_low) * 1e9",
+            if r == word:
+                word_terms.append(level_error(f"s{r}_{c}", expected[r][c]))
+    terms += word_terms[:COLUMNS]
+    lines += ["let t_grant_ns = (t_grant - t_write_edge) * 1e9", "let t_vvdd_low_ns = (t_vvdd_low - t_write_edge) * 1e9"]
+    lines += sums("bit_errors", terms) + [f"let bits_checked = {len(terms)}"]
+    lines += sums("clock_high_errors", word_terms + [f"(t_vvdd_low_ns gt {VVDD_LOW_LIMIT_NS:g})", "(t_vvdd_low gt t_clock_fall)"])
+    lines += sums("kept_errors", [level_error(f"q{c}_end", stored[word][c]) for c in range(COLUMNS)])
+    lines += sums("written_errors", [level_error(f"q{c}_end", written[c]) for c in range(COLUMNS)])
+    lines += ["let winner = written_errors lt kept_errors"]
+    lines += ["let t_wake_ns = (t_last - t_sleep_low) * 1e9", "let t_ready_ns = (t_ready - t_sleep_low) * 1e9",
               "let inrush_ma = inrush_peak * 1e3", "let array_low_v = array_low",
-              "print t_wake_ns t_ready_ns bit_errors bits_checked inrush_ma array_low_v", ".endc", ".end"]
+              "print t_wake_ns t_ready_ns bit_errors bits_checked inrush_ma array_low_v",
+              "print clock_high_errors winner t_grant_ns t_vvdd_low_ns", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sleep_bench():
-    """The whole macro put to sleep from idle, its supply current averaged long after sleep entry."""
+    """The whole macro asleep for long, its supply current averaged once the fast nodes have settled."""
+    top = "murrep"
+    waves = Waves(INPUTS, high=("sleep",))
+    lines = common("retention current of the whole murrep", top, waves)
+    lines += ["* asleep for long, every cell holding its checkerboard"]
+    lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
+    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 100n", "", ".control", "run", "rusage time",
+              "meas tran supply_avg avg i(vsupply) from=50n to=100n", "meas tran vvdd_end find v(xdut.vvdd) at=100n",
+              "let i_retention_ua = -supply_avg * 1e6", "let vvdd_sleep_mv = vvdd_end * 1e3",
+              "print i_retention_ua vvdd_sleep_mv", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vvdd_force_bench():
+    """The whole macro asleep with its gated rail forced to vvdd_force through 1 ohm, against the clamp, and its supply current."""
+    top = "murrep"
+    waves = Waves(INPUTS, high=("sleep",))
+    lines = common("retention current of the whole murrep with the gated rail forced", top, waves)
+    lines += ["* the forced rail, which the header leaves off and the clamp fights", ".param vvdd_force=0",
+              "vforce force_src 0 {vvdd_force}", "xforce_r force_src xdut.vvdd Rparasitic r=1", ""]
+    lines += ["* asleep for long, every cell holding its checkerboard"]
+    lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
+    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 60n", "", ".control", "run", "rusage time",
+              "meas tran supply_avg avg i(vsupply) from=30n to=60n", "meas tran vvdd_end find v(xdut.vvdd) at=60n",
+              "let i_vdd_ua = -supply_avg * 1e6", "let vvdd_mv = vvdd_end * 1e3",
+              "print i_vdd_ua vvdd_mv", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SLEEP_STATE_TIMES_US = (1, 10, 100, 1000, 10000)
+
+
+def sleep_state_bench():
+    """The whole macro asleep for 10 ms from idle, so the floating nodes of the gated domain show where they settle."""
     top = "murrep"
     waves = Waves(INPUTS)
     waves.set("sleep", 1.0, 1)
-    lines = common("retention current of the whole murrep", top, waves)
+    lines = common("long sleep of the whole murrep", top, waves)
+    lines += ["* leakage of a few fA sets these nodes, so gmin and abstol sit far below it",
+              ".option abstol=1e-15 gmin=1e-15 vntol=1e-6"]
     lines += ["* every cell holds its checkerboard"] + awake_state(top, {row: checkerboard(row) for row in range(ROWS)}) + [""]
-    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 600n", "", ".control", "run", "rusage time",
-              "* internal nodes of the gated periphery drain for tens of ns after the clamp, so the window starts late",
-              "meas tran supply_avg avg i(vsupply) from=400n to=600n", "meas tran vvdd_end find v(xdut.vvdd) at=600n",
-              "let i_retention_ua = -supply_avg * 1e6", "let vvdd_sleep_mv = vvdd_end * 1e3",
-              "print i_retention_ua vvdd_sleep_mv", ".endc", ".end"]
+    nodes = ["rbl", "vvdd", "pre_n", "wl_en", "sae"] + [f"{line}{c}" for c in range(COLUMNS) for line in ("bl", "blb")]
+    last = SLEEP_STATE_TIMES_US[-1]
+    lines += [".save v(vdd) i(vsupply) " + " ".join(f"v(xdut.{node})" for node in nodes), f".tran 10u {last}u", ""]
+    lines += control_start()
+    for time in SLEEP_STATE_TIMES_US:
+        for node in nodes:
+            lines.append(f"meas tran {node}_{time}us find v(xdut.{node}) at={time}u")
+    lines += [f"meas tran supply_avg avg i(vsupply) from={last // 2}u to={last}u", "let i_sleep_ua = -supply_avg * 1e6"]
+    lines += ["print " + " ".join(f"{node}_{time}us" for node in nodes) for time in SLEEP_STATE_TIMES_US]
+    lines += ["print i_sleep_ua", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -260,7 +352,8 @@ def powerup_bench():
 
 def write_all(folder):
     main(folder)
-    for name, text in (("access", access_bench()), ("wake", wake_bench()), ("sleep", sleep_bench()), ("powerup", powerup_bench())):
+    for name, text in (("access", access_bench()), ("wake", wake_bench()), ("sleep", sleep_bench()), ("powerup", powerup_bench()),
+                       ("sleep_state", sleep_state_bench()), ("vvdd_force", vvdd_force_bench())):
         Path(folder, f"{name}.sp").write_text(text)
 
 

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from benchgen import COLUMNS, EDGE_NS, INPUTS, PERIOD_NS, ROWS, Waves, awake_state, checkerboard, inverse, real_cell
-from gen_benches import change_error, clock_after_ready, common, control_start, level_error, sums
+from benchgen import COLUMNS, EDGE_NS, INPUTS, PERIOD_NS, ROWS, Waves, asleep_state, awake_state, checkerboard, inverse, real_cell, storage_node
+from gen_benches import change_error, clock_after_ready, common, control_start, last_edge, level_error, long_sleep_floating, sums
 
 TOP = "murrep_critical"
 WORD = ROWS - 1
@@ -41,7 +41,7 @@ def frame(title, waves, sleep_edges, params):
 def probes(stop):
     return [".save v(vdd) v(clk) v(sleep) v(ready) v(xdut.vvdd) v(xdut.act) v(xdut.xsleep.grant) v(xdut.wl15) "
             + " ".join(f"v(q{c})" for c in range(COLUMNS)),
-            ".save " + " ".join(f"v(xdut.xcolumn{c}.xcell{r}.q)" for r in range(ROWS) for c in range(COLUMNS) if real_cell(TOP, r, c)),
+            ".save " + " ".join(f"v({storage_node(TOP, r, c)})" for r in range(ROWS) for c in range(COLUMNS) if real_cell(TOP, r, c)),
             f".tran 0.5n {stop:.1f}n", ""] + control_start()
 
 
@@ -68,59 +68,140 @@ def sleep_race_bench():
     lines += probes(stop)
     lines += ["meas tran t_clock when v(clk)=$&half rise=1", "meas tran t_sleep when v(sleep)=$&half rise=1",
               "meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1", f"meas tran ready_end find v(ready) at={stop - 1:.1f}n", ""]
-    lines += ["* the read of word 15 and its storage nodes at the end"]
+    lines += ["* the read of word 15 and its storage nodes at the end, summed as waveforms so that few figures are printed"]
     old_terms, new_terms, agree_terms = [], [], []
     for c in range(COLUMNS):
-        lines.append(f"meas tran q{c}_end find v(q{c}) at={stop - 1:.1f}n")
-        lines.append(f"meas tran s{c}_end find v(xdut.xcolumn{c}.xcell{WORD}.q) at={stop - 1:.1f}n")
-        old_terms.append(level_error(f"q{c}_end", old[c]))
-        new_terms.append(level_error(f"q{c}_end", new[c]))
-        agree_terms.append(change_error(f"q{c}_end", f"s{c}_end"))
-    lines += sums("old_errors", old_terms) + sums("new_errors", new_terms) + sums("storage_errors", agree_terms)
-    lines += ["", "* the better of the two patterns is the outcome, and an edge 0.3 ns ahead of SLEEP must win",
-              "let outcome_new = new_errors lt old_errors",
-              "let mixed = outcome_new * new_errors + (1 - outcome_new) * old_errors",
-              "let late_edge_lost = (sleep_offset ge 0.3) * (1 - outcome_new)",
+        old_terms.append(level_error(f"v(q{c})", old[c]))
+        new_terms.append(level_error(f"v(q{c})", new[c]))
+        agree_terms.append(change_error(f"v(q{c})", f"v({storage_node(TOP, WORD, c)})"))
+    for name, terms in (("old", old_terms), ("new", new_terms), ("storage", agree_terms)):
+        lines += sums(f"{name}_wave", terms) + [f"meas tran {name}_errors find {name}_wave at={stop - 1:.1f}n"]
+    lines += ["", "* the better of the two patterns is the outcome, 1 where the write won, and an edge 0.3 ns ahead of SLEEP must win",
+              "let winner = new_errors lt old_errors",
+              "let mixed = winner * new_errors + (1 - winner) * old_errors",
+              "let late_edge_lost = (sleep_offset ge 0.3) * (1 - winner)",
               "let bit_errors = mixed + storage_errors + " + level_error("ready_end", 1) + " + late_edge_lost",
               f"let bits_checked = {2 * COLUMNS}", "let t_grant_ns = (t_grant - t_clock) * 1e9",
               "let offset_ns = (t_sleep - t_clock) * 1e9",
-              "print bit_errors outcome_new t_grant_ns offset_ns bits_checked", ".endc", ".end"]
+              "print bit_errors winner t_grant_ns offset_ns bits_checked", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sleep_short_bench():
-    """A SLEEP pulse that ends just after the grant, then a read of word 15 on the first edge after READY."""
-    sleep_rise, window, stop = 2.0, 5.0, 30.0
+    """A SLEEP pulse that ends just after the grant and a read on the first edge after READY, then a write and a read with SLEEP 0.3 ns after its edge."""
+    # At ss_cold the short pulse ends before the grant, which holds until vvdd is below 0.35 V at about
+    # 9.6 ns, so the first read after READY ends near 15 ns and the checks wait until 18.5 ns.
+    sleep_rise, window, window_end, stop = 2.0, 5.0, 19.0, 35.0
+    write_edge, read_edge = 21.0, 26.0
     stored = {row: checkerboard(row) for row in range(ROWS)}
+    written = inverse(stored[WORD])
     waves = Waves([name for name in INPUTS if name != "sleep"] + ["wake_window"])
     read_word_inputs(waves)
     waves.set("wake_window", window, 1)
-    sleep_edges = [(f"{sleep_rise}", 1), (f"{sleep_rise}+sleep_width", 0)]
+    waves.set("wake_window", window_end, 0)
+    waves.set("we", window_end + 0.5, 1)
+    for c in range(COLUMNS):
+        waves.set(f"d{c}", window_end + 0.5, written[c])
+    waves.set("clk", write_edge, 1)
+    waves.set("clk", write_edge + 3, 0)
+    waves.set("we", write_edge + 3.5, 0)
+    waves.set("clk", read_edge, 1)
+    waves.set("clk", read_edge + 5, 0)
+    sleep_edges = [(f"{sleep_rise}", 1), (f"{sleep_rise}+sleep_width", 0), (f"{read_edge + 0.3}", 1)]
     lines = frame("short SLEEP pulse on murrep_critical", waves, sleep_edges, {"sleep_width": 0.65})
     lines += ["* word 15 and bit 15 of every word hold their checkerboard, the output latches the inverse of word 15"]
     lines += awake_state(TOP, stored, outputs=inverse(stored[WORD])) + [""]
     lines += probes(stop)
     lines += ["meas tran t_sleep when v(sleep)=$&half rise=1", "meas tran t_release when v(sleep)=$&half fall=1",
               "meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1",
-              f"meas tran vvdd_min min v(xdut.vvdd) from={sleep_rise:.1f}n to={stop:.1f}n", ""]
-    lines += ["* the read of word 15 and all 31 real storage nodes at the end"]
+              f"meas tran vvdd_min min v(xdut.vvdd) from={sleep_rise:.1f}n to={window_end:.1f}n", ""]
+    lines += ["* the read of word 15 and all 31 real storage nodes before the write"]
+    check = window_end - 0.5
     terms = []
     for c in range(COLUMNS):
-        lines.append(f"meas tran q{c}_end find v(q{c}) at={stop - 1:.1f}n")
+        lines.append(f"meas tran q{c}_end find v(q{c}) at={check:.1f}n")
         terms.append(level_error(f"q{c}_end", stored[WORD][c]))
     for r in range(ROWS):
         for c in range(COLUMNS):
             if real_cell(TOP, r, c):
-                lines.append(f"meas tran s{r}_{c} find v(xdut.xcolumn{c}.xcell{r}.q) at={stop - 1:.1f}n")
+                lines.append(f"meas tran s{r}_{c} find v({storage_node(TOP, r, c)}) at={check:.1f}n")
                 terms.append(level_error(f"s{r}_{c}", stored[r][c]))
     lines += sums("bit_errors", terms) + [f"let bits_checked = {len(terms)}", "let vvdd_min_mv = vvdd_min * 1e3",
               "let t_grant_ns = (t_grant - t_sleep) * 1e9", "let release_after_grant_ns = (t_release - t_grant) * 1e9",
-              "print bit_errors vvdd_min_mv t_grant_ns release_after_grant_ns bits_checked", ".endc", ".end"]
+              "print bit_errors vvdd_min_mv t_grant_ns release_after_grant_ns bits_checked", ""]
+    lines += ["* the read of the written word: Q must hold it when the grant comes, and the cells keep it asleep",
+              f"meas tran t_read_edge when v(clk)=$&half rise=3", f"meas tran t_read_grant when v(xdut.xsleep.grant)=$&half rise=2"]
+    read_terms, edges = [], []
+    for c in range(COLUMNS):
+        lines.append(f"meas tran t_read_q{c} when v(q{c})=$&half {'rise' if written[c] else 'fall'}=1 from={read_edge:g}n")
+        edges.append(f"t_read_q{c}")
+        lines.append(f"meas tran q{c}_grant find v(q{c}) at=$&t_read_grant")
+        lines.append(f"meas tran s{c}_asleep find v({storage_node(TOP, WORD, c)}) at={stop - 1:.1f}n")
+        read_terms += [level_error(f"q{c}_grant", written[c]), level_error(f"s{c}_asleep", written[c])]
+    lines += last_edge("t_read_last", edges) + sums("read_sleep_errors", read_terms)
+    lines += ["let q_lead_ns = (t_read_grant - t_read_last) * 1e9", "let t_read_grant_ns = (t_read_grant - t_read_edge) * 1e9",
+              "print read_sleep_errors q_lead_ns t_read_grant_ns", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# READY at tt from a run of this bench with clock_offset=1, and the delay of the clock buffer, so that
+# clock_offset is close to the edge's lead on READY at the pins
+READY_TT_NS = 3.19
+CLOCK_BUFFER_NS = 0.07
+CLOCK_HIGH_NS = 2.5
+
+
+def ready_race_bench():
+    """Wake from a long sleep with the first edge, a read of word 15, clock_offset from READY's time at tt, then a second read well after READY."""
+    sleep_fall, second_edge, stop = 1.0, 10.0, 15.0
+    first_check, second_check = second_edge - 0.5, stop - 0.5
+    stored = {row: checkerboard(row) for row in range(ROWS)}
+    word = stored[WORD]
+    waves = Waves([name for name in INPUTS if name != "clk"], high=("sleep",))
+    read_word_inputs(waves)
+    waves.set("sleep", sleep_fall, 0)
+    lines = common("first clock edge raced against READY on murrep_critical", TOP, waves)
+    lines[1] = "* generated by scripts/gen_cases.py"
+    # The edge is timed rather than made from READY, so a sweep can put it on either side of READY.
+    first = f"{READY_TT_NS - CLOCK_BUFFER_NS:g}+clock_offset"
+    clock_edges = [(first, 1), (f"{first}+{CLOCK_HIGH_NS:g}", 0), (f"{second_edge:g}", 1), (f"{second_edge + CLOCK_HIGH_NS:g}", 0)]
+    lines += ["* the first edge clock_offset after READY's time at tt, the second well after READY"]
+    lines += timed_source("clk", clock_edges) + [".param clock_offset=0.5", ".csparam clock_offset={clock_offset}", ""]
+    lines += ["* asleep for long, every real cell holding its checkerboard"]
+    lines += asleep_state(TOP, stored, long_sleep_floating(TOP)) + [""]
+    # With 0.3 ns steps the step control stalled on vdd at 2.06 ns (tt), VVDD halfway up, so the largest step is 0.05 ns.
+    lines += [f"{line} 0 0.05n" if line.startswith(".tran ") else line for line in probes(stop)]
+    lines += ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
+              "meas tran t_edge when v(clk)=$&half rise=1",
+              f"meas tran act_first max v(xdut.act) from={sleep_fall:g}n to={first_check:g}n",
+              f"meas tran act_second max v(xdut.act) from={second_edge:g}n to={second_check:g}n",
+              f"meas tran ready_end find v(ready) at={second_check:g}n", ""]
+    lines += ["* Q against word 15 and against the reset outputs before the second edge, then the second read and the 31 real cells"]
+    read = [level_error(f"v(q{c})", word[c]) for c in range(COLUMNS)]
+    ignored = [level_error(f"v(q{c})", 0) for c in range(COLUMNS)]
+    cells = []
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            if real_cell(TOP, r, c):
+                cells.append(level_error(f"v({storage_node(TOP, r, c)})", stored[r][c]))
+    for name, terms, time in (("taken", read, first_check), ("ignored", ignored, first_check),
+                              ("read", read, second_check), ("storage", cells, second_check)):
+        lines += sums(f"{name}_wave", terms) + [f"meas tran {name}_errors find {name}_wave at={time:g}n"]
+    lines += ["", "* The closer pattern is the outcome of the first edge, 1 where it was taken. An access that started",
+              "* (act) must agree with it, and an edge 0.5 ns or more after READY must be taken.",
+              "let first_edge = taken_errors lt ignored_errors",
+              "let act_taken = act_first gt half",
+              "let partial_errors = first_edge * taken_errors + (1 - first_edge) * ignored_errors + abs(act_taken - first_edge)",
+              "let ready_to_edge_ns = (t_edge - t_ready) * 1e9",
+              "let late_edge_lost = (ready_to_edge_ns ge 0.5) * (1 - first_edge)",
+              "let bit_errors = read_errors + storage_errors + " + level_error("ready_end", 1) + " + " + level_error("act_second", 1),
+              f"let bits_checked = {len(read) + len(cells)}", "let t_ready_ns = (t_ready - t_sleep_low) * 1e9",
+              "print first_edge partial_errors late_edge_lost bit_errors ready_to_edge_ns t_ready_ns bits_checked", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def write_all(folder):
-    for name, text in (("sleep_race", sleep_race_bench()), ("sleep_short", sleep_short_bench())):
+    for name, text in (("sleep_race", sleep_race_bench()), ("sleep_short", sleep_short_bench()), ("ready_race", ready_race_bench())):
         Path(folder, f"{name}.sp").write_text(text)
 
 

@@ -5,10 +5,19 @@ import sys
 from pathlib import Path
 
 ROWS = COLUMNS = 16
-BITLINE_WIRE_FF = 10
-WORDLINE_WIRE_FF = 10
 ACCESS_W_UM = 0.31
 ACTIVE_REPLICA_CELLS = 4
+
+# Wire loads of the lines that are not drawn, from the extracted column (doc/design_notes.md, wire
+# loads). The drawn column's own bitlines and word line segments come with its extraction. Magic
+# writes nominal capacitors, so each estimate is divided by the kit's cap-corner factor to stay
+# nominal too, and the two never drift apart between corners.
+BITLINE_WIRE_FF = 9.7
+WORDLINE_WIRE_PER_COLUMN_FF = 1.4
+
+
+def wire(name, net, ff):
+    return f"x{name} {net} vss cparasitic c={{{ff:.1f}e-15/cap_cpara}}"
 
 
 def header(name):
@@ -30,8 +39,8 @@ def shared_blocks():
         "",
         "* replica row load, a real row has 32 access gates",
         f"xrwl_load vss rwl vss vss sg13_lv_nmos w={(2 * COLUMNS - ACTIVE_REPLICA_CELLS) * ACCESS_W_UM:.2f}u l=0.13u",
-        f"xrwl_wire rwl vss cparasitic c={WORDLINE_WIRE_FF}f",
-        f"xrbl_wire rbl vss cparasitic c={BITLINE_WIRE_FF}f",
+        wire("rwl_wire", "rwl", COLUMNS * WORDLINE_WIRE_PER_COLUMN_FF),
+        wire("rbl_wire", "rbl", BITLINE_WIRE_FF),
         "",
     ]
 
@@ -40,9 +49,11 @@ def column_io(c):
     return [
         f"xwrite{c} d{c} hold hold_n wr_en bl{c} blb{c} vvdd vdd vss write_driver",
         f"xout{c} out{c} outb{c} sae_n rst iso q{c} vvdd vdd vss output_latch",
-        f"xbl_wire{c} bl{c} vss cparasitic c={BITLINE_WIRE_FF}f",
-        f"xblb_wire{c} blb{c} vss cparasitic c={BITLINE_WIRE_FF}f",
     ]
+
+
+def stub_bitlines(c):
+    return [wire(f"bl_wire{c}", f"bl{c}", BITLINE_WIRE_FF), wire(f"blb_wire{c}", f"blb{c}", BITLINE_WIRE_FF)]
 
 
 def full_column(c):
@@ -54,7 +65,6 @@ def murrep():
     lines = header("murrep") + shared_blocks()
     for c in range(COLUMNS):
         lines += [f"* column {c}"] + full_column(c) + column_io(c) + [""]
-    lines += ["* word line wires"] + [f"xwl_wire{r} wl{r} vss cparasitic c={WORDLINE_WIRE_FF}f" for r in range(ROWS)]
     return lines + [".ends murrep"]
 
 
@@ -63,13 +73,17 @@ def murrep_critical():
     lines = header("murrep_critical") + shared_blocks()
     last = COLUMNS - 1
     for c in range(COLUMNS):
-        body = full_column(c) if c == last else [f"xcolumn{c} bl{c} blb{c} wl{ROWS - 1} pre_n sae out{c} outb{c} vvdd vdd vss column_stub"]
+        if c == last:
+            body = full_column(c)
+        else:
+            body = [f"xcolumn{c} bl{c} blb{c} wl{ROWS - 1} pre_n sae out{c} outb{c} vvdd vdd vss column_stub"] + stub_bitlines(c)
         lines += [f"* column {c}"] + body + column_io(c) + [""]
-    lines += ["* word lines, rows 0 to 14 carry 30 access gates of the stub columns as one device"]
+    lines += ["* word lines, rows 0 to 14 carry 30 access gates of the stub columns as one device,",
+              "* every row the wire across the 15 stub columns"]
     for r in range(ROWS):
         if r < ROWS - 1:
             lines.append(f"xwl_load{r} vss wl{r} vss vss sg13_lv_nmos w={2 * (COLUMNS - 1) * ACCESS_W_UM:.2f}u l=0.13u")
-        lines.append(f"xwl_wire{r} wl{r} vss cparasitic c={WORDLINE_WIRE_FF}f")
+        lines.append(wire(f"wl_wire{r}", f"wl{r}", (COLUMNS - 1) * WORDLINE_WIRE_PER_COLUMN_FF))
     return lines + [".ends murrep_critical"]
 
 

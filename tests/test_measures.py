@@ -157,3 +157,19 @@ def test_failed_later_edge_gives_no_latest(tmp_path):
     control = ["meas tran t0 when v(e0)=$&half rise=1", "meas tran t1 when v(e1)=$&half rise=1"]
     figures, _ = run_deck(tmp_path, sources, control + last_edge("t_last", ["t0", "t1"]) + ["print t_last"])
     assert "t_last" not in figures
+
+
+# sums of waveforms, found once
+
+def test_waveform_sum_counts_at_the_time(tmp_path):
+    sources = {"q0": step(0.0, 1.2), "q1": step(0.0, 1.2), "q2": step(1.2, 0.0), "q3": level(0.0)}
+    terms = [level_error(f"v(q{bit})", 1) for bit in range(4)]
+    control = sums("wave", terms) + ["meas tran early find wave at=3n", "meas tran late find wave at=8n", "print early late"]
+    figures, _ = run_deck(tmp_path, sources, control)
+    assert figures["early"] == 3 and figures["late"] == 2
+
+
+def test_waveform_sum_outside_the_run_gives_no_figure(tmp_path):
+    control = sums("wave", [level_error("v(q0)", 1)]) + ["meas tran errors find wave at=50n", "let total = errors + 0", "print total"]
+    figures, _ = run_deck(tmp_path, {"q0": level(HIGH)}, control)
+    assert "total" not in figures

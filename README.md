@@ -8,7 +8,9 @@ chain, so the bitline split at sense time tracks process, supply, temperature an
 In sleep a PMOS header switches off the periphery while the array stays on the supply.
 
 Every device is sg13_lv MOS, for 1.08 to 1.32 V and -40 to 85 C. The blocks are SPICE
-subcircuits in `cells/`, one block a file, and are simulated on transistors in ngspice.
+subcircuits in `cells/`, one block a file, and are simulated on transistors in ngspice. One
+column of 16 bitcells with its precharge and sense amplifier is drawn by `layout/column.py`, and
+every bench that holds the column simulates its extraction.
 
 ```
                  VDD (always on)                                  VVDD (gated)
@@ -38,7 +40,9 @@ raises `sae` through two gates, the sense amplifiers latch, and the output latch
 result while `sae` is high. A write pulls one bitline of each pair low during the same self-timed
 pulse, and Q does not change.
 
-SLEEP high is granted once no access is active. READY falls, Q is isolated low, every word line
+SLEEP high is granted once no access is active and done has fallen, whatever CLK does: an edge
+claims the mutual exclusion only while it is armed, and it is disarmed as soon as its access
+starts and armed again only while CLK is low. READY falls, Q is isolated low, every word line
 is clamped, the header turns off and only then does an NMOS clamp pull VVDD to VSS. SLEEP low
 releases the clamp, turns on the small header stage and then the large one. READY rises on VDD
 only after VVDD and the replica bitline are both sensed high, plus four gate delays for the rest of
@@ -65,8 +69,11 @@ Timing rules for the user:
   edge to 1.5 ns after it. These windows come from the access waveforms and are not yet swept.
 - The first CLK edge after wake must come at least 0.5 ns after READY rises. An earlier edge is
   ignored as a whole.
-- Read data is valid from the access time after the edge until the sleep grant. Q is forced
-  low at the grant, so SLEEP must stay low until the read data has been captured.
+- Read data is valid from the access time after the edge until the sleep grant, which comes
+  after done falls. Q is forced low at the grant, so SLEEP must stay low until the read data has
+  been captured.
+- Sleep is granted once the access is done, even while CLK stays high. A new access needs CLK to
+  fall and rise again.
 - An edge that comes after SLEEP has been granted, or while READY is low, is ignored.
 
 ## Results
@@ -116,27 +123,59 @@ them.
 ## Using it
 
 The macro needs ngspice (45 or later), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with pytest, make, and `signoff`, the project's sign-off tool, which runs the benches at
-every corner and holds each figure to the specification. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
-open items in `signoff/pending`.
+Python 3 with pytest, make, KLayout's Python module (`klayout.db`, found in `$PYTHON_EXE`),
+Magic and Netgen, and `signoff`, the project's sign-off tool, which runs the benches at every
+corner, checks the drawn column and holds each figure to the specification. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the list of open items in `signoff/pending`.
 
 The main job, the macro bench at the typical corner:
 
     make macro
 
-The tests and the whole sign-off, as CI runs them (about 25 minutes on 8 cores):
+The tests and the whole sign-off, as CI runs them, both configurations (`signoff/murrep.toml` and
+`signoff/column.toml`):
 
     make check
 
-`make test` runs the project's own tests alone, in a few seconds, and `make sweeps` the recorded
-sweeps of `doc/sweeps/`.
+`make test` runs the project's own tests alone, in a few seconds. `make layout` draws the column
+into `build/gds/column.gds`, and `make render` draws `doc/column.png` and `doc/bitcell.png` from it.
+`make sweeps` runs the recorded sweeps of `doc/sweeps/`, and `make crossings` the block benches at
+the crossings of the specification's ranges, recorded in `doc/crossings/`. Neither runs in CI.
 `make netlists` types out the generated netlists and benches again: `cells/row_decoder.sp` by
 `scripts/gen_row_decoder.py`, `cells/murrep.sp` and `cells/murrep_critical.sp` by
 `scripts/gen_tops.py`, the macro benches by `scripts/gen_benches.py`, and the sleep and wake case
-benches by `scripts/gen_cases.py`. The other blocks in
-`cells/` and the benches `read`, `snm`, `write`, `drv`, `sense`, `decoder` and `header` have no
-generator and are edited directly.
+benches by `scripts/gen_cases.py`. The other blocks in `cells/` and the benches `read`, `column`,
+`snm`, `write`, `drv`, `sense`, `decoder` and `header` have no generator and are edited directly.
+
+## Layout
+
+One column is drawn by `layout/column.py` with plain KLayout rectangles: the cells `bitcell`,
+`precharge` and `sense_amp`, placed in the top cell `column`. The bitcell is point-symmetric, with
+its actives running along the bitline and poly and Metal1 across it. Bitlines and supply lines
+run on Metal2 and word lines on Metal3, and q and qb reach the far inverter's gate through short
+Metal2 links, so every layer keeps one direction. Neighbouring cells share the bitline, vss and
+vdd contacts by mirroring. Dummy poly closes the array above row 15 and below row 0 and is tied
+to vss. The sense amplifier's NMOS latch pair is drawn as ABBA on one active, with a dummy gate
+at each end and every gate in one orientation.
+
+| Figure | Value | Source |
+|---|---|---|
+| bitcell, at its pitch | 3.92 x 1.155 um = 4.53 um2 | drawn |
+| column, 16 cells, precharge and sense amplifier | 4.32 x 38.23 um = 165.15 um2 (3.92 um wide at the column pitch) | drawn, signoff's `column.area_um2` |
+| the kit's own array tile for reference, 16 x 2 cells | 5.92 x 18.92 um, 3.50 um2 a cell | bounding box read from the kit's SRAM macro GDS |
+| bitline wire, extracted | bl 9.84 fF, blb 9.68 fF (0.45 fF/um) | extracted |
+| word line wire, extracted | 1.29 to 1.45 fF a cell (0.37 fF/um) | extracted |
+
+Our cell is about 30% larger than the kit's, because it keeps straight actives, a 0.30 um
+contacted pull-up and no local interconnect. `signoff/column.toml` holds the column's DRC (the
+kit's KLayout deck), its LVS (Magic and Netgen), the project's row `column_read` (a 0 and a 1 read
+from rows 0 and 15 of the extracted column, with word line, precharge and sense enable from kit
+buffers) and the project's own measurement of two kit rules, `scripts/kit_rules.py`: the largest
+distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) and the count of
+wide-metal spacing violations.
+
+![The drawn column](doc/column.png)
 
 ## Benches
 
@@ -145,19 +184,23 @@ name: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold 
 and fs_hot (1.08 V, 85 C), with 30 fixed-seed mismatch samples where a row asks for them.
 Inputs come through kit buffers, the supply through 2 ohm, and Q drives a kit flip-flop on each
 timed bit and a kit delay cell, whose input pair equals the flip-flop's D input, on the others.
+Every bench that holds column 15 (or every column, in murrep) simulates the extracted column.
 
 | Bench | Circuit | What it runs | Rows |
 |---|---|---|---|
 | macro | murrep_critical | checkerboard written to all 16 words, each word read and its inverse written at 50 MHz, the inverse read, Q checked to hold through writes; the 31 real bits compared | function_typical, function, supply_current |
 | access | murrep_critical | one read of word 15 from idle, every output bit toggling, CLK to the last Q bit; also the skew of rwl against wl15 | read_access |
-| read | column 15 with the replica, decoder, control, sleep control and one write driver and output latch, the other columns as summed gates | writes 1 and 0 into the critical cell through the self-timed pulse and reads each back, split at the detector and at sae | split, read_correct |
+| read | column 15 with the replica, decoder, control, sleep control and one write driver and output latch, the other columns as summed gates | every latch and cell set by `.ic`, then writes 1 and 0 into the critical cell through the self-timed pulse and reads each back, split at the detector and at sae | split, read_correct |
 | snm, write, drv | one bitcell, DC | read butterfly (Seevinck's rotated axes), bitline write trip, hold butterfly against a falling supply | read_snm, write_margin, drv |
-| wake | murrep | checkerboard in every cell, a write of word 15 with SLEEP 0.3 ns after its CLK, sleep, wake, a read of word 15 0.5 ns after READY, all 256 cells compared; also peak supply current and lowest array supply | wake, wake_retention |
-| sleep | murrep | asleep from idle, supply current averaged from 400 to 600 ns | retention_current |
+| wake | murrep | asleep from the long-sleep state, wake and a read of word 15 on the first edge after READY; then a write of word 15 with SLEEP 0.3 ns after its CLK and CLK held high, sleep, a second wake and read, all 256 cells compared; also peak supply current and lowest array supply | wake, wake_retention, sleep_clock_high |
+| sleep | murrep | asleep from the long-sleep state, supply current averaged from 50 to 100 ns | retention_current |
 | powerup | murrep_critical | supply ramp of 1 us with the latches leaning to their worst states, then a write and a read of word 15 | powerup |
-| sleep_race | murrep_critical | a write of word 15 with SLEEP 0.05 ns after its CLK, sleep, wake, read; the write must be whole or absent | sleep_race |
-| sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared | sleep_short |
-| sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing; no row uses them | none |
+| sleep_race | murrep_critical | a write of word 15 with SLEEP 0.05 ns after its CLK, sleep, wake, read; the write must be whole or absent, and `winner` says which | sleep_race |
+| sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared; then a read with SLEEP 0.3 ns after its edge, Q checked at the grant | sleep_short, sleep_after_read |
+| column | the extracted column alone | reads a 0 and a 1 from rows 0 and 15 (signoff/column.toml) | column_read |
+| kit_rules | the drawn column's GDS | LU.b tie distance and wide-metal spacing (signoff/column.toml) | tie_distance, wide_spacing |
+| sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |
+| sleep_state, vvdd_force, ready_race | murrep, or murrep_critical | the 10 ms sleep that sets the long-sleep state, VVDD forced with the header off, the first edge moved around READY; `make sweeps` | none |
 
 CPU seconds of one run (ngspice's analysis time), from the same CI run. For mismatch rows the
 range over the 30 samples is given.

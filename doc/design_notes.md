@@ -44,6 +44,10 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **12 of the 150 read runs stalled in CI.** The read bench set only the cell under test by `.ic`, so the other 15 cells of the column started at whatever the operating point gave, and with mismatch some sat near their metastable point. At reltol 1e-3 nine runs stalled in the first nanosecond as those cells fell to one side, and at 1e-4 two ss_cold samples failed their operating point. Three more stalled at an access edge at 1e-3 (fs_hot sample 10, ss_cold samples 10 and 24). Every cell of the column now starts from `.ic`, and the read bench keeps the project's reltol of 1e-4, which ran all twelve through by hand (about 40 CPU seconds each).
 
+**The read bench took 21 to 43 CPU seconds a run.** It kept the project's reltol of 1e-4 because a few mismatch samples had stalled at 1e-3. With every latch and storage node of the bench set by `.ic` (the sleep control's latches and mutual exclusion, the output latch, the capture flip-flop's slave, every cell of the column) and the large transients' tolerances (reltol 1e-3, vntol 1e-5, abstol 1e-11), one ss_cold sample took 15 s and moved the split by 3% (703 against 684 mV). Reltol 1e-3 alone stalled on vdd at 22 ns, as it did in the macro bench. A run of 40 samples at ss_cold with seed 4242, the seed whose draw had failed its operating point before, finished every sample with 0 read errors and a worst split of 579 mV (doc/runs/read_ss_cold_seed4242.txt).
+
+**A nodeset made the retention voltage bench fall back to a transient operating point.** With the drawable cell, none of the 150 drv runs needed ngspice's transient fallback (no "Transient op" in any run log). A `.nodeset` of q low and qb at the corner supply was tried as a defined start, and 13 of the 150 runs then fell back, because the bisection lowers the array supply far below the nodeset's qb. The nodeset was removed.
+
 ## Bitcell
 
 **Write margin was 172 mV at sf_cold (mean minus three sigma), under the 200 mV target.** The 0.20 um access device of the first cut was too weak against the pull-up. The access is now 0.31 um, as wide as the pull-down on one straight active, and the pull-up is 0.15 um long, for 248 mV (write bench, 30 samples). Read SNM stays at 108 mV or more.
@@ -54,4 +58,61 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **The read butterfly showed a false lobe at ff_hot.** Beyond the stable points the two curves separate again by the read disturb voltage, 169 mV there against a real lobe of 157 mV. Each lobe is now searched on its own half of the rotated axis (snm bench).
 
+**The 0.15 um pull-up could not be drawn on a straight active.** Cont is 0.16 um and Activ must enclose it by 0.07 um, so a contacted straight active is at least 0.30 um wide, and one straight poly line gives both devices of an inverter one length. The pull-up is now 0.30 um wide at the cell's single length of 0.13 um. Against the 0.31 um access device it still loses the write fight: 212 mV of write margin at sf_cold and 123 mV of read SNM at fs_hot, mean minus three sigma of 30 samples (`signoff sim signoff/murrep.toml snm write drv -j 7`). A 0.30 um pull-up at 0.30 um length gave 263 mV and 104 mV, and at 0.40 um 279 mV and 94 mV, so the longer gate, which would also need a stepped poly line, buys write margin that the cell does not need at the cost of read margin.
+
+**No neighbour's size in the bitcell moves its rows past their limits.** To plant a circuit fault on the short DC benches, single devices were redrawn at other sizes of the column in a scratch copy and the rows rerun at every corner: an access device at the precharge's 0.50 um (read SNM 82 mV), both pull-ups at 0.50 um (write margin 149 mV), a pull-down at 0.15 um (read SNM 105 mV) and both access devices at 0.15 um (write margin 170 mV) all still met their limits. The read margin comes from the access source riding up on q rather than from the width ratio, so the cell tolerates large size slips. The planted fault is therefore a wiring slip (a pull-up gate on its own drain), which the read SNM row catches at every corner.
+
 **A collapsed hold lobe still measured a few microvolts.** A test for a lobe above zero could pass a dead cell, so the drv bench asks for more than 1 mV, which adds about 2 mV to the retention voltage.
+
+## Sleep and wake
+
+**The grant waited for CLK to fall.** The edge held the mutual exclusion for as long as CLK and the gated enable were high, so a clock stopped high never let sleep in (review T3). The edge now claims it only while `armed` is high. `armed` falls when `act` is set and comes back only while CLK is low, so a held-high clock cannot start a second access. The grant also waits for done to fall, so Q shows a read's data before it is forced low. With CLK held high after a write, the grant came 2.21 ns after the edge (wake bench, tt).
+
+**VVDD fell 6.16 ns after the write's edge with CLK held high, against a first stated 5 ns.** The grant waits for done, and the header turns off before the VVDD clamp turns on, which takes about 4 ns after the grant at tt (wake bench, tt). The stated time of the project's row sleep_clock_high is 10 ns, which still lies inside the 16 ns for which the bench holds CLK high.
+
+**The wake from a long sleep stalled at 2.056 ns** ("timestep too small" on vdd, wake bench, tt) when bl and blb both started at exactly 38 mV. The sense amplifiers powered up from an exactly symmetric state. The benches now take bl and blb from the long run, which leaves them 10 uV apart, and the wake runs through.
+
+**Retention current rose from 0.94 to 1.08 uA at ff_hot** once the sleep bench started from the long-sleep state. The bitlines sit at 38 to 46 mV instead of 0.44 V, so the access devices of the cells holding 1 leak more (sleep bench, ff_hot).
+
+**The long run could not start from `uic`,** which failed at the first time point on vdd, and its operating point at ss_cold with gmin at 1e-15 was still in gmin stepping after four minutes. The cold corners have no long-sleep record, and the benches start them from the values of the warm corners, the lowest that the bitlines settle to.
+
+**sleep_short gave 8 errors at ss_cold.** The bench checked Q at 13.5 ns, but the grant, held until VVDD is below 0.35 V (about 9.6 ns), delays the read after READY to about 15 ns. The checks now run at 18.5 ns.
+
+**The probes into the drawn column missed their nets.** With the column extracted, the macro benches stopped on `.ic` of `xdut.xcolumn15.xcell0.q`, a net that the flat extraction names `xcell0_q`. signoff renames such probes where the column is instantiated in the deck itself (the read bench), but not through the macro top that the deck includes. The generators now name the storage nodes of drawn columns as extracted (`storage_node` in scripts/benchgen.py), so a `--schematic` run of those benches fails on missing nets rather than passing silently.
+
+**The wake from a long sleep stalled at the cold corners** ("timestep too small" on vdd at 2.64 ns at ss_cold and 2.40 ns at sf_cold, wake bench). With VVDD clamped the isolation devices of the sense amplifiers are off, so the latch nodes start at exactly 0 V on both sides, and with nominal devices each latch powered up on its metastable point. The asleep start state now puts latchb 1 mV above latch in every column, in place of the mismatch that nominal devices lack. A 5 ns cut of the ss_cold and sf_cold decks then ran through, but only because the shorter run had a 0.1 ns step limit: the whole ss_cold deck still stalled at 2.75 ns. The same deck with a 0.1 ns step limit ran through in 244 s and with reltol 1e-4 in 333 s, so the wake bench now holds its step to 0.1 ns (run by hand on the ss_cold deck, 0 errors, 6.64 ns wake).
+
+**The step control still stalled on vdd after the drawn column came in:** sleep_short at fs_hot at 29.5 ns, during the read followed by SLEEP, and the macro bench at ss_cold at 1049 ns after 1427 CPU seconds. The extracted column has two dummy gates that only capacitors reach, and the gated domain floats in sleep. On the fs_hot sleep_short deck, more Newton iterations (itl4 of 50) still stalled. Reltol 1e-4 ran through in 119 s, a cshunt of 0.01 fF or a trtol of 1 in 85 s, and a 1e12 ohm shunt on every node (rshunt) in 59 s, all with 0 errors. The large transients and the read bench now carry the shunt, which adds at most 1 pA a node at full supply, a few nA over the whole macro.
+
+**With the shunt the macro bench at ss_cold still stalled on vdd,** at 889 ns (690 CPU seconds). Four settings were started on the same deck by hand: a 0.25 ns step limit stalled at 369 ns and vntol 1e-4 at 489 ns, trtol 1 was stopped unfinished after 13 CPU minutes, and abstol 1e-10 ran through in 629 s with 0 bit errors. The large transients now use abstol 1e-10, 100 pA against the microamperes that their figures measure.
+
+## Layout
+
+**The first drawing of the column had 27 DRC markers in seven rules.** The Metal1 landings of the output drains were under 0.09 um2 (M1.d). Several vias sat on straps that ended only 0.01 um past them in both directions (V1.c1, M2.c1). The n-well tie had five contacts at 0.32 um pitch (Cnt.b, Cnt.c). The two Metal1 landings of each bitline isolation device, 0.51 um apart, were each 0.43 um tall, and so were the bitline and latch track ends on Metal2 (M1.b, M2.b). The landings are now wider and shorter, the contact pitch is 0.34 um, and the Via1 landings have their endcaps along the track (`signoff run signoff/column.toml --only drc,lvs`).
+
+**The q/qb diffusion could not be 0.38 um long.** The two Via1 landings of each cross-coupling link need 0.22 um between them, so the diffusion between access and pull-down is drawn 0.515 um long. The q side of both devices in cells/bitcell.sp has the drawn junction (0.0798 um2 and 0.825 um of perimeter).
+
+**The sense enable and a vss strap coupled to one latch node only.** The first cut routed sae on Metal2 at the left column edge beside the latch track, and a vss strap for the latch dummy gates at the right edge beside latchb. The extraction gave 2.03 fF from sae to latch and none to latchb, and 1.83 fF from vss to latchb against 0.73 fF to latch. sae and pre_n now land at both edges and the dummy gates float. sae then couples 2.03 fF to each side, and latch and latchb carry 5.98 and 5.85 fF of wiring (`signoff extract signoff/column.toml column`).
+
+**N+ active near row 0 was 18.6 um from the nearest substrate tie.** With ties only above row 15 and below the sense amplifier, LU.b held with 1.4 um to spare. Substrate ties below row 0 at both column edges bring the worst distance down (scripts/kit_rules.py, tie_distance row of signoff/column.toml).
+
+**Two reads at ss_cold failed in the first column bench.** The word line stayed high 0.35 ns past sense enable, so the bitline being read fell to 0.07 V. After 0.95 ns of precharge it was back only to 1.02 V of 1.08 V, because the latch node left at 0 V by the read shares its charge with the bitline again once sae falls. The next read, of row 15, then saw an 88 mV split of the wrong sign (bit_errors = 2, `signoff sim signoff/column.toml column`). The word line now falls with sense enable, as in the macro, and every read passes. At ss_cold the bitline read last is still about 0.1 V below the idle one when the next word line rises 1 ns after precharge starts, so the precharge budget of 1 ns is met only loosely there.
+
+## Wire loads
+
+The drawn column brings its own bitlines and word line segments, so their estimates left the tops and the read bench. The lines that are not drawn keep an estimate derived from the extraction (`signoff extract signoff/column.toml column`): a bitline wire of 9.7 fF (bl 9.84 fF, blb 9.68 fF extracted, 0.45 fF/um) and a word line wire of 1.4 fF for each column it crosses (1.29 to 1.45 fF extracted per cell, 0.37 fF/um). Magic writes nominal capacitors, so each estimate is written as `cparasitic c={C/cap_cpara}`, which cancels the kit's cap-corner factor and keeps estimate and extraction alike at every corner.
+
+| Net | File | Estimate | Before |
+|---|---|---|---|
+| bl, blb of the stub columns 0 to 14 | cells/murrep_critical.sp | 9.7 fF | 10 fF |
+| bl, blb of every column | cells/murrep.sp | none, extracted | 10 fF |
+| bl, blb of column 15 | cells/murrep_critical.sp, benches/read.sp | none, extracted | 10 fF |
+| wl0 to wl15 | cells/murrep_critical.sp | 21.0 fF, the 15 stub columns | 10 fF |
+| wl0 to wl15 | cells/murrep.sp | none, extracted | 10 fF |
+| wl15 | benches/read.sp | 21.0 fF | 10 fF |
+| rwl | every top, benches/read.sp | 22.4 fF, 16 columns | 10 fF |
+| rbl | every top, benches/read.sp | 9.7 fF, as a bitline | 10 fF |
+| wl0 to wl15, rwl | benches/decoder.sp (design bench, no row) | 10 fF | unchanged |
+| bl, blb | benches/sense.sp (design bench, no row) | 15 fF | unchanged |
+
+The access-gate loads of the cells that are not simulated (the lumped devices on the word lines of murrep_critical and of the read bench) are devices, not wire estimates, and stay as they were. The split terms before and after are in doc/runs/split_terms.txt.

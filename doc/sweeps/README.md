@@ -1,15 +1,90 @@
 # Recorded sweeps
 
 `make sweeps` runs the sweeps that are too long for CI and writes what `signoff sim` printed into
-this folder, failures included. The files here come from one such run on the benches as committed
-with them.
+this folder, failures included. Each file comes from one run of its make target on the benches as
+committed with it, and starts with the command that wrote it. signoff cuts its line for a run after
+30 figures, so the wake and sleep_short records end with the last figures that each run's log
+printed.
 
-| File | Bench | Corner | Swept | Result |
-|---|---|---|---|---|
-| sleep_race_tt.txt | sleep_race | tt | SLEEP from 1 ns before to 3 ns after the CLK of a write of word 15 | 0 bit errors at all 10 points |
-| sleep_short_tt.txt | sleep_short | tt | SLEEP pulse ending 0 to 3 ns after the grant | 0 bit errors at all 7 points |
+| File | Target | Bench | Corner | Swept | Result |
+|---|---|---|---|---|---|
+| ready_race_tt.txt | ready_sweep | ready_race | tt | first CLK edge after a long sleep, a read of word 15, from 0.99 ns before to 1.00 ns after READY | ignored whole at -0.99, -0.50, -0.18, 0.00 and 0.10 ns, taken whole at 0.20, 0.30, 0.50 and 1.00 ns, 0 partial errors and 0 bit errors at all 9 points |
+| sleep_race_tt.txt | race_sweep | sleep_race | tt | SLEEP from 1 ns before to 3 ns after the CLK of a write of word 15 | SLEEP won at -1, -0.2, 0, 0.05 and 0.07 ns, the write won at 0.1, 0.2, 0.3 and 3 ns, 0 bit errors at those 9 points. The run at 1 ns failed (timestep too small at 5.66 ns) and gave no value |
+| sleep_short_tt.txt | short_sweep | sleep_short | tt | SLEEP pulse of 0.45 to 3.5 ns, ending from just before to 3 ns after the grant | 0 bit errors and 0 read_sleep errors at 0.55, 0.65, 1.0, 3.0 and 3.5 ns. The runs at 0.45 ns and 2.5 ns failed (timestep too small at 8.13 and 8.16 ns) and gave no value |
+| sleep_state.txt | sleep_state | sleep_state | tt, ff_hot | the whole macro asleep for 10 ms from idle, floating nodes at 1 us to 10 ms | see below |
+| vvdd_force_ff_hot.txt | vvdd_sweep | vvdd_force | ff_hot | VVDD forced from 0 to 1.32 V through 1 ohm with the header off | supply current of 1.08, 1.56, 10.7, 22.1, 38.9, 7.07, 1.03 and 0.71 uA at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.32 V |
+| wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1 ns SLEEP won and the bench printed 32 bit errors for the write that it expects. The runs at -0.2 and 0 ns failed (timestep too small at 17.15 and 14.89 ns) and gave no value |
 
-In the first sweep the write either completes whole or is ignored whole. Its printed lines are cut
-short in the file above, so the winner is not shown there. An earlier run of the same sweep, made
-while the benches still had a decoupling capacitor on vdd, printed outcome_new: at tt SLEEP won up
-to an offset of 0.07 ns and the edge from 0.1 ns.
+## First edge after wake
+
+The ready_race bench starts murrep_critical asleep from the long-sleep state, lets SLEEP fall at
+1 ns and clocks a read of word 15 through a kit buffer at `clock_offset` from READY's time at tt.
+A second read follows at 10 ns. Before the second edge, Q equal to word 15 means the first edge
+was taken (`first_edge = 1`), and Q still at the 0 that the output latches are reset to means it
+was ignored (`first_edge = 0`). `partial_errors` counts the bits that match neither outcome, plus
+one where the access state `act` disagrees with Q. Note that only the eight bits at 1 in word 15
+tell the two outcomes apart, so `act` is what catches an access that left Q at 0. `bit_errors`
+counts the second read, the 31 real cells at the end, READY, and a second edge that started no
+access. `late_edge_lost` is 1 where an edge 0.5 ns or more after READY was ignored.
+
+READY rose 2.11 to 2.13 ns after SLEEP fell. At tt the edge was ignored up to 0.10 ns after READY
+and taken from 0.20 ns, each time whole. Two finer runs of the same bench (0.11 to 0.19 ns, then
+0.171 to 0.179 ns, outside this record) put the boundary between 0.173 and 0.174 ns, and none of
+their 18 points gave a partial word. So an edge less than 0.5 ns after READY is not always ignored
+(at tt it is taken from 0.174 ns on), but it is never half taken. The other corners are not swept yet.
+
+## Sleep against a write
+
+sleep_race races SLEEP against the CLK of a write of word 15 on murrep_critical, then sleeps,
+wakes and reads word 15. `winner` is 1 where the write won. At tt SLEEP won up to an offset of
+0.07 ns (0.057 ns between the edges at the pins) and the write won from 0.1 ns (0.085 ns), which
+agrees with the earlier record. Where the write won, the grant came 2.26 to 2.43 ns after CLK at
+offsets of 0.1 to 0.3 ns, and 3.51 ns after it at 3 ns, once SLEEP had risen.
+
+The wake bench runs the same race on the whole macro, with CLK held high after the write. Where
+the write won, VVDD fell below a tenth of VDD 6.26 to 7.53 ns after the edge. Note that the bench
+compares word 15 with the written data at every offset, so where SLEEP wins it counts the absent
+write as errors: at -1 ns `winner` is 0 and the 32 errors are exactly the 16 bits of Q and the 16
+cells of word 15 holding their old data, with every other cell correct. Its figures are meaningful
+for this sweep only where the write wins.
+
+## Short SLEEP pulse
+
+sleep_short ends a SLEEP pulse just after the grant, reads word 15 on the first edge after READY,
+then reads it again with SLEEP 0.3 ns after the edge. Where the runs finished, the grant came
+0.52 ns after SLEEP rose, VVDD fell to 16.9 to 18.8 mV, and Q showed the read data 0.81 ns before
+the grant.
+
+## Step control
+
+Five of the 24 runs of the sleep_race, sleep_short and wake sweeps stopped with "timestep too
+small" on vdd, at different times of their runs. Copies of three failed decks (sleep_race at 1 ns,
+sleep_short at 0.45 ns and wake at 0 ns), with the largest time step limited to 0.05 ns and run
+in ngspice outside signoff, all ran through. sleep_race gave 0 bit errors (53.6 CPU s), sleep_short
+0 bit errors and 0 read_sleep errors (58.9 s), and wake `winner = 0` with the same 32 counted errors
+(189.4 s). The limit is not free of effect, because it moved `t_wake_ns` of that wake run from
+4.156 to 4.211 ns. The ready_race bench stalled in the same way at 2.06 ns with VVDD at 0.51 V on
+its way up, so it limits its step to 0.05 ns and takes 29 to 35 CPU s a point at tt.
+
+## Gated rail forced
+
+With the header off and VVDD forced against the clamp, the supply current at ff_hot peaks at
+38.9 uA at 0.8 V, about thirteen times the 3 uA retention budget. It is under 3 uA only at 0 and
+0.2 V and at 1.2 and 1.32 V. The retention budget therefore rests on the clamp holding VVDD at 0 V
+in sleep, where the current is 1.08 uA. The record does not show which devices draw the current
+in between.
+
+## Long sleep
+
+The long sleep shows where the wake and sleep benches start. The bitlines leak down through the
+precharge devices to the clamped rail until the cells' own leakage balances them, at 38.01 mV (bl)
+and 38.02 mV (blb) at tt after 1 ms, and at 45.50 and 45.52 mV at ff_hot after 100 us. The replica
+bitline settles at 29.8 mV (tt) and 1.6 mV (ff_hot), and VVDD stays below 0.05 mV. The supply
+current averaged over the last 5 ms is 0.016 uA at tt and 1.078 uA at ff_hot. The cold corners
+are not in the record, because their leakage is too small for the run to settle, and the
+operating point at ss_cold was still in gmin stepping after four minutes with gmin at 1e-15, where
+the run was stopped.
+
+The record of sleep_state.txt was made with `-j 2` from a copy of the working tree holding the
+same cells and benches, so its last line names that copy's folder, and it does not start with its
+command.
