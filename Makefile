@@ -56,9 +56,11 @@ crossings: netlists layout
 # Each record starts with the command that wrote it, and a failed run still leaves its record.
 SWEEP = $(SIGNOFF) sim signoff/murrep.toml
 RECORD = sh -c 'record=$$1; shift; echo "$$*" > "$$record"; "$$@" >> "$$record" 2>&1' record
-# signoff's line for a run stops after 30 figures, so benches that print many also get their last ones from each log
+# signoff's line for a run stops after 30 figures, so benches that print many also get their last ones from each log.
+# A run that ngspice aborted is void even where its log printed figures before the stop.
 FIGURES = sh -c 'runs=$$1; shift; echo "figures from each run.log in $$runs/spec"; \
-	for run in $$runs/spec/*/*/; do line="$$(basename $$run):"; for name in "$$@"; do \
+	for run in $$runs/spec/*/*/; do line="$$(basename $$run):"; \
+	grep -q "simulation(s) aborted" $$run/run.log && line="$$(basename $$run) (aborted, void):"; for name in "$$@"; do \
 	value=$$(sed -n "s/^$$name = //p" $$run/run.log | head -n 1); line="$$line $$name=$${value:-missing}"; done; \
 	echo "$$line"; done' figures
 

@@ -38,11 +38,12 @@ def frame(title, waves, sleep_edges, params):
     return clock_after_ready(lines)
 
 
-def probes(stop):
+def probes(stop, largest_step=None):
+    limit = f" 0 {largest_step:g}n" if largest_step else ""
     return [".save v(vdd) v(clk) v(sleep) v(ready) v(xdut.vvdd) v(xdut.act) v(xdut.xsleep.grant) v(xdut.wl15) "
             + " ".join(f"v(q{c})" for c in range(COLUMNS)),
             ".save " + " ".join(f"v({storage_node(TOP, r, c)})" for r in range(ROWS) for c in range(COLUMNS) if real_cell(TOP, r, c)),
-            f".tran 0.5n {stop:.1f}n", ""] + control_start()
+            f".tran 0.5n {stop:.1f}n{limit}", ""] + control_start()
 
 
 def sleep_race_bench():
@@ -111,7 +112,10 @@ def sleep_short_bench():
     lines = frame("short SLEEP pulse on murrep_critical", waves, sleep_edges, {"sleep_width": 0.65})
     lines += ["* word 15 and bit 15 of every word hold their checkerboard, the output latches the inverse of word 15"]
     lines += awake_state(TOP, stored, outputs=inverse(stored[WORD])) + [""]
-    lines += probes(stop)
+    # With 0.5 ns steps the step control stalled on vdd as VVDD collapsed after the second grant
+    # (fs_hot before the large transients had their node shunt, and ff at 85 C and 1.08 V after), so the
+    # largest step is 0.1 ns.
+    lines += probes(stop, largest_step=0.1)
     lines += ["meas tran t_sleep when v(sleep)=$&half rise=1", "meas tran t_release when v(sleep)=$&half fall=1",
               "meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1",
               f"meas tran vvdd_min min v(xdut.vvdd) from={sleep_rise:.1f}n to={window_end:.1f}n", ""]
@@ -170,7 +174,7 @@ def ready_race_bench():
     lines += ["* asleep for long, every real cell holding its checkerboard"]
     lines += asleep_state(TOP, stored, long_sleep_floating(TOP)) + [""]
     # With 0.3 ns steps the step control stalled on vdd at 2.06 ns (tt), VVDD halfway up, so the largest step is 0.05 ns.
-    lines += [f"{line} 0 0.05n" if line.startswith(".tran ") else line for line in probes(stop)]
+    lines += probes(stop, largest_step=0.05)
     lines += ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
               "meas tran t_edge when v(clk)=$&half rise=1",
               f"meas tran act_first max v(xdut.act) from={sleep_fall:g}n to={first_check:g}n",

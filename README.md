@@ -68,7 +68,8 @@ Timing rules for the user:
   0.5 ns (tt) to 1 ns (ss_cold) after the CLK edge, so they must be stable from 0.5 ns before the
   edge to 1.5 ns after it. These windows come from the access waveforms and are not yet swept.
 - The first CLK edge after wake must come at least 0.5 ns after READY rises. An earlier edge is
-  ignored as a whole.
+  either ignored or taken, always as a whole (at tt, edges from 0.17 ns after READY were taken,
+  doc/sweeps/ready_race_tt.txt).
 - Read data is valid from the access time after the edge until the sleep grant, which comes
   after done falls. Q is forced low at the grant, so SLEEP must stay low until the read data has
   been captured.

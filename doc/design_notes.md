@@ -84,7 +84,13 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **The step control still stalled on vdd after the drawn column came in:** sleep_short at fs_hot at 29.5 ns, during the read followed by SLEEP, and the macro bench at ss_cold at 1049 ns after 1427 CPU seconds. The extracted column has two dummy gates that only capacitors reach, and the gated domain floats in sleep. On the fs_hot sleep_short deck, more Newton iterations (itl4 of 50) still stalled. Reltol 1e-4 ran through in 119 s, a cshunt of 0.01 fF or a trtol of 1 in 85 s, and a 1e12 ohm shunt on every node (rshunt) in 59 s, all with 0 errors. The large transients and the read bench now carry the shunt, which adds at most 1 pA a node at full supply, a few nA over the whole macro.
 
-**With the shunt the macro bench at ss_cold still stalled on vdd,** at 889 ns (690 CPU seconds). Four settings were started on the same deck by hand: a 0.25 ns step limit stalled at 369 ns and vntol 1e-4 at 489 ns, trtol 1 was stopped unfinished after 13 CPU minutes, and abstol 1e-10 ran through in 629 s with 0 bit errors. The large transients now use abstol 1e-10, 100 pA against the microamperes that their figures measure.
+**With the shunt the macro bench at ss_cold still stalled on vdd,** at 889 ns (690 CPU seconds). Four settings were started on the same deck by hand: a 0.25 ns step limit stalled at 369 ns and vntol 1e-4 at 489 ns, trtol 1 was stopped unfinished after 13 CPU minutes, and abstol 1e-10 ran through in 629 s with 0 bit errors. The large transients now use abstol 1e-10, 100 pA against the microamperes that their figures measure. With both settings the macro bench ran through at every corner in 712 to 837 CPU seconds, faster than before the column was drawn.
+
+**The sleep_short bench stalled at the crossing ff, 85 C, 1.08 V,** on vdd at 28.65 ns, as VVDD collapsed after the grant that follows the read (`make crossings`). The same deck with a largest step of 0.1 ns or 0.2 ns ran through in 47 and 50 s with 0 errors, so the bench holds its step to 0.1 ns, as the wake bench does.
+
+**Two sweep points still stall the step control at tt** (`make sweeps`, doc/sweeps/): sleep_race with SLEEP 1 ns after the write's edge (5.66 ns) and wake with SLEEP at the edge (14.89 ns), both on vdd. Copies of both decks with a 0.05 ns largest step ran through by hand, sleep_race with the write winning and 0 errors, wake with SLEEP winning. The benches keep their steps, because their rows are met at every corner, and the two points stay in the records as failures. The ready_race bench of the ready sweep stalled at 2.06 ns with VVDD halfway up until its largest step was 0.05 ns.
+
+**The wake bench counts an absent write as 32 errors.** Its figures compare word 15 with the written data, which the rows need, because at the row's offset of 0.3 ns the edge must win. Where a sweep puts SLEEP ahead of the edge, the write is correctly ignored and the 16 Q bits and 16 cells of word 15 count as errors, every other cell being correct. `winner` says which side won at each point.
 
 ## Layout
 

@@ -4,16 +4,16 @@
 this folder, failures included. Each file comes from one run of its make target on the benches as
 committed with it, and starts with the command that wrote it. signoff cuts its line for a run after
 30 figures, so the wake and sleep_short records end with the last figures that each run's log
-printed.
+printed. A run that ngspice aborted is marked void there, whatever its log printed before the stop.
 
 | File | Target | Bench | Corner | Swept | Result |
 |---|---|---|---|---|---|
 | ready_race_tt.txt | ready_sweep | ready_race | tt | first CLK edge after a long sleep, a read of word 15, from 0.99 ns before to 1.00 ns after READY | ignored whole at -0.99, -0.50, -0.18, 0.00 and 0.10 ns, taken whole at 0.20, 0.30, 0.50 and 1.00 ns, 0 partial errors and 0 bit errors at all 9 points |
 | sleep_race_tt.txt | race_sweep | sleep_race | tt | SLEEP from 1 ns before to 3 ns after the CLK of a write of word 15 | SLEEP won at -1, -0.2, 0, 0.05 and 0.07 ns, the write won at 0.1, 0.2, 0.3 and 3 ns, 0 bit errors at those 9 points. The run at 1 ns failed (timestep too small at 5.66 ns) and gave no value |
-| sleep_short_tt.txt | short_sweep | sleep_short | tt | SLEEP pulse of 0.45 to 3.5 ns, ending from just before to 3 ns after the grant | 0 bit errors and 0 read_sleep errors at 0.55, 0.65, 1.0, 3.0 and 3.5 ns. The runs at 0.45 ns and 2.5 ns failed (timestep too small at 8.13 and 8.16 ns) and gave no value |
+| sleep_short_tt.txt | short_sweep | sleep_short | tt | SLEEP pulse of 0.45 to 3.5 ns, ending from 0.06 ns before to 2.98 ns after the grant | 0 bit errors and 0 read_sleep errors at all 7 points |
 | sleep_state.txt | sleep_state | sleep_state | tt, ff_hot | the whole macro asleep for 10 ms from idle, floating nodes at 1 us to 10 ms | see below |
 | vvdd_force_ff_hot.txt | vvdd_sweep | vvdd_force | ff_hot | VVDD forced from 0 to 1.32 V through 1 ohm with the header off | supply current of 1.08, 1.56, 10.7, 22.1, 38.9, 7.07, 1.03 and 0.71 uA at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.32 V |
-| wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1 ns SLEEP won and the bench printed 32 bit errors for the write that it expects. The runs at -0.2 and 0 ns failed (timestep too small at 17.15 and 14.89 ns) and gave no value |
+| wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1 and -0.2 ns SLEEP won and the bench printed 32 bit errors for the write that it expects. The run at 0 ns failed (timestep too small at 14.89 ns) and gave no value |
 
 ## First edge after wake
 
@@ -28,10 +28,11 @@ counts the second read, the 31 real cells at the end, READY, and a second edge t
 access. `late_edge_lost` is 1 where an edge 0.5 ns or more after READY was ignored.
 
 READY rose 2.11 to 2.13 ns after SLEEP fell. At tt the edge was ignored up to 0.10 ns after READY
-and taken from 0.20 ns, each time whole. Two finer runs of the same bench (0.11 to 0.19 ns, then
-0.171 to 0.179 ns, outside this record) put the boundary between 0.173 and 0.174 ns, and none of
-their 18 points gave a partial word. So an edge less than 0.5 ns after READY is not always ignored
-(at tt it is taken from 0.174 ns on), but it is never half taken. The other corners are not swept yet.
+and taken from 0.20 ns, each time whole. A finer run of the same bench at 18 points from 0.11 to
+0.19 ns, outside this record, put the boundary between 0.1728 and 0.1742 ns at the pins, and none
+of its points gave a partial word. So an edge less than 0.5 ns after READY is not always ignored
+(at tt it is taken from 0.174 ns on), but it is never half taken. The other corners are not swept
+yet.
 
 ## Sleep against a write
 
@@ -42,29 +43,29 @@ agrees with the earlier record. Where the write won, the grant came 2.26 to 2.43
 offsets of 0.1 to 0.3 ns, and 3.51 ns after it at 3 ns, once SLEEP had risen.
 
 The wake bench runs the same race on the whole macro, with CLK held high after the write. Where
-the write won, VVDD fell below a tenth of VDD 6.26 to 7.53 ns after the edge. Note that the bench
+the write won, VVDD fell below a tenth of VDD 6.34 to 7.59 ns after the edge. Note that the bench
 compares word 15 with the written data at every offset, so where SLEEP wins it counts the absent
-write as errors: at -1 ns `winner` is 0 and the 32 errors are exactly the 16 bits of Q and the 16
-cells of word 15 holding their old data, with every other cell correct. Its figures are meaningful
-for this sweep only where the write wins.
+write as errors. At -1 and -0.2 ns `winner` is 0, and the 32 errors are exactly the 16 bits of Q
+and the 16 cells of word 15 holding their old data, with every other cell correct. Its error
+figures are meaningful for this sweep only where the write wins.
 
 ## Short SLEEP pulse
 
-sleep_short ends a SLEEP pulse just after the grant, reads word 15 on the first edge after READY,
-then reads it again with SLEEP 0.3 ns after the edge. Where the runs finished, the grant came
-0.52 ns after SLEEP rose, VVDD fell to 16.9 to 18.8 mV, and Q showed the read data 0.81 ns before
-the grant.
+sleep_short ends a SLEEP pulse around the grant, reads word 15 on the first edge after READY,
+then reads it again with SLEEP 0.3 ns after the edge. The grant came 0.52 ns after SLEEP rose, so
+the 0.45 ns pulse ended 0.06 ns before it and the others from 0.04 to 2.98 ns after it. VVDD fell
+to 17.8 to 18.9 mV, and Q showed the read data 0.80 to 0.81 ns before the grant.
 
 ## Step control
 
-Five of the 24 runs of the sleep_race, sleep_short and wake sweeps stopped with "timestep too
-small" on vdd, at different times of their runs. Copies of three failed decks (sleep_race at 1 ns,
-sleep_short at 0.45 ns and wake at 0 ns), with the largest time step limited to 0.05 ns and run
-in ngspice outside signoff, all ran through. sleep_race gave 0 bit errors (53.6 CPU s), sleep_short
-0 bit errors and 0 read_sleep errors (58.9 s), and wake `winner = 0` with the same 32 counted errors
-(189.4 s). The limit is not free of effect, because it moved `t_wake_ns` of that wake run from
-4.156 to 4.211 ns. The ready_race bench stalled in the same way at 2.06 ns with VVDD at 0.51 V on
-its way up, so it limits its step to 0.05 ns and takes 29 to 35 CPU s a point at tt.
+Two of the 24 runs of the sleep_race and wake sweeps stopped with "timestep too small" on vdd,
+sleep_race at 1 ns (5.66 ns into the run, with the bench's default largest step) and wake at 0 ns
+(14.89 ns, with its largest step of 0.1 ns). Copies of both decks with the largest step at
+0.05 ns, run in ngspice outside signoff, ran through. sleep_race gave `winner = 1` and 0 bit
+errors (46.8 CPU s), and wake `winner = 0` with the same 32 counted errors as at -1 ns (178.9 s).
+The limit is not free of effect, because that wake run printed `t_wake_ns = 4.211` against
+4.157 ns in the record. The ready_race bench stalled in the same way at 2.06 ns with VVDD at
+0.51 V on its way up, so it limits its step to 0.05 ns and takes 27 to 31 CPU s a point at tt.
 
 ## Gated rail forced
 
