@@ -99,7 +99,9 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 * The large transients' tolerances halve the run time for about 3% in the split. At reltol
 * 1e-3 alone the step control stalled on vdd, as in the macro benches.
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12
-.tran 0.5n 34n
+* With the extracted column a few samples stalled on vdd at an access edge with 0.5 ns steps,
+* so the largest step is 0.1 ns.
+.tran 0.5n 34n 0 0.1n
 
 .control
 run

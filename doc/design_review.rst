@@ -175,7 +175,8 @@ here.
      - The whole CI spent about 185 CPU minutes, about 95 minutes on a 2-core machine before the
        layout, the model and the faults were added.
      - The read bench starts from a fully defined state and uses the large transients'
-       tolerances, about 15 s a run instead of 21 to 43 s, with the same rows and samples.
+       tolerances and a 0.1 ns largest step, 12 to 25 s a run instead of 21 to 43 s, with the
+       same rows and samples.
      - The CPU table and its sum in the README, from the final CI run.
    * - T3
      - serious
@@ -192,8 +193,10 @@ here.
      - One of 40 read-bench runs at ss_cold with seed 4242 failed its operating point, because
        the latches were left to the operating point with mismatch.
      - Every latch and storage node of the read bench is set by ``.ic``.
-     - ``signoff sim signoff/murrep.toml read --corner ss_cold --samples 40 --seed 4242``: 40 of
-       40 runs finished, 0 read errors, worst split 579 mV (doc/runs/read_ss_cold_seed4242.txt).
+     - ``signoff sim signoff/murrep.toml read --corner ss_cold --samples 40 --seed 4242`` on the
+       final bench: no operating point failed, 39 of 40 runs finished with 0 read errors and a
+       worst split of 595 mV, and 1 stalled in the step control at 27.8 ns
+       (doc/runs/read_ss_cold_seed4242.txt). The stall is open (``read_stalls``).
    * - T5
      - minor
      - 8 of 30 drv runs at ss_cold reached their operating point through ngspice's transient

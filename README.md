@@ -79,47 +79,61 @@ Timing rules for the user:
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one CI run of
-`make check` in a fresh clone of commit 8c502ab on 8 cores (`signoff run signoff/murrep.toml`,
-verdict SIGNOFF OPEN, 24 minutes of wall time). Mismatch rows take 30 fixed-seed samples at every
-corner.
+The figures below come from one CI run of `make check` in a fresh clone of commit @@COMMIT@@ on 8 cores
+(`signoff run signoff/column.toml`, SIGNOFF PASS, and `signoff run signoff/murrep.toml`, SIGNOFF
+OPEN with the model and self-test items open, @@WALL@@ minutes of wall time in all). Mismatch rows
+take 30 fixed-seed samples at every corner. The source column says what was simulated: "extracted
+column" means that the drawn column's extraction (capacitance only) stands in for column 15 of
+murrep_critical, or for every column of murrep, with the other blocks on their schematics.
+signoff's own table calls such mixed netlists "schematic", because they are not wholly extracted.
 
-| Figure | Specification | Result | Where | Bench |
-|---|---|---|---|---|
-| Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | macro |
-| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 78.2 uA | tt | macro |
-| Read access, CLK to the last Q bit | at most 8 ns | 2.55 ns | ss_cold | access |
-| Bitline split at sense enable, worst sample | at least 60 mV | 514 mV | sf_cold, sample 13 | read |
-| Read errors in the same samples | 0 | 0 | every corner, 150 samples | read |
-| Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 107.7 mV | fs_hot | snm |
-| Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 247.8 mV | sf_cold | write |
-| Data retention voltage, mean plus three sigma (stretch) | at most 700 mV | 194 mV | fs_hot | drv |
-| Wake to first correct read | at most 50 ns | 5.49 ns | ss_cold | wake |
-| Bits lost through sleep and wake (256 cells and the read) | 0 | 0 at every corner | every corner | wake |
-| Retention current, array and gated periphery | at most 3 uA | 0.94 uA | ff_hot | sleep |
-| Model split against the transistors | at most 15% | not built | | |
-| Self-test bench, reset test, routing and slack | | not built | | |
-| Column area (stretch) | | not drawn | | |
-| Power-up, then a write and a read of word 15 (own row) | 0 | 0 | ss_cold, ff_hot | powerup |
-| SLEEP 0.05 ns after a write's CLK, whole or no write (own row) | 0 | 0 at every corner | every corner | sleep_race |
-| SLEEP pulse ending just after the grant (own row) | 0 | 0 at every corner | every corner | sleep_short |
+| Figure | Specification | Result | Where | Source | Bench |
+|---|---|---|---|---|---|
+| Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted column | macro |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 81.4 uA | tt | extracted column | macro |
+| Read access, CLK to the last Q bit | at most 8 ns | 2.64 ns | ss_cold | extracted column | access |
+| Bitline split at sense enable, worst sample | at least 60 mV | @@SPLIT@@ | @@SPLITWHERE@@ | extracted column | read |
+| Read errors in the same samples | 0 | 0 | every corner, 150 samples | extracted column | read |
+| Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 122.7 mV | fs_hot | schematic, drawn junctions | snm |
+| Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 212.4 mV | sf_cold | schematic, drawn junctions | write |
+| Data retention voltage, mean plus three sigma (stretch) | at most 700 mV | 220 mV | sf_cold | schematic, drawn junctions | drv |
+| Wake to first correct read | at most 50 ns | 6.64 ns | ss_cold | extracted columns | wake |
+| Bits lost through sleep and wake (256 cells and both reads) | 0 | 0 at every corner | every corner | extracted columns | wake |
+| Retention current, array and gated periphery | at most 3 uA | 1.08 uA | ff_hot | extracted columns | sleep |
+| Model split against the transistors | at most 15% | not built | | | |
+| Self-test bench, reset test, routing and slack | | not built | | | |
+| Column area (stretch) | | 165.15 um2 | | drawn | column |
+| Column reads, rows 0 and 15, both values (own row) | 0 | 0 | tt, ss_cold, ff_hot | extracted column alone | column |
+| Largest N+ to substrate-tie distance, LU.b (own row) | at most 20 um | 9.75 um | | drawn | kit_rules |
+| Wide-metal spacing violations (own row) | 0 | 0 | | drawn | kit_rules |
+| Power-up, then a write and a read of word 15 (own row) | 0 | 0 | ss_cold, ff_hot | extracted column | powerup |
+| SLEEP 0.05 ns after a write's CLK, whole or no write (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_race |
+| SLEEP pulse ending just after the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
+| Write with CLK held high, then SLEEP: grant, VVDD low within 10 ns, data kept (own row) | 0 | 0 at every corner | every corner | extracted columns | wake |
+| Read with SLEEP 0.3 ns after its edge, Q valid at the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
 
 Further figures that the same run printed:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Split at the detector threshold, worst sample (mV) | 305 | 245 | 345 | 228 | 295 |
-| Split at sense enable, worst sample (mV) | 697 | 546 | 783 | 514 | 677 |
-| SLEEP falling to READY (ns) | 1.85 | 2.41 | 1.40 | 2.34 | 2.31 |
-| SLEEP falling to Q of the first read (ns) | 3.76 | 5.49 | 2.80 | 4.77 | 4.73 |
-| Peak supply current during wake (mA) | 3.10 | 1.88 | 4.78 | 2.54 | 2.10 |
-| Lowest array supply during wake (V) | 1.194 | 1.077 | 1.308 | 1.076 | 1.075 |
-| Macro supply current at 50 MHz (uA) | 78.2 | 63.6 | 102.6 | 67.1 | 69.5 |
+@@SPLITROWS@@
+| SLEEP falling to READY, from a long sleep (ns) | 2.10 | 3.33 | 1.59 | 2.68 | 2.74 |
+| SLEEP falling to Q of the first read (ns) | 4.16 | 6.64 | 3.08 | 5.30 | 5.41 |
+| Peak supply current during wake (mA) | 2.95 | 1.70 | 4.72 | 2.34 | 2.05 |
+| Lowest array supply during wake (V) | 1.194 | 1.077 | 1.309 | 1.076 | 1.075 |
+| CLK held high: write edge to grant (ns) | 2.26 | 3.73 | 1.60 | 2.86 | 2.92 |
+| CLK held high: write edge to VVDD below a tenth of VDD (ns) | 6.34 | 9.73 | 4.71 | 7.81 | 7.99 |
+| Macro supply current at 50 MHz (uA) | 81.4 | 65.7 | 107.6 | 69.6 | 72.0 |
 
-At ss_cold the replica word line rises 8.5 ps after wl15 and CLK reaches wl15 in 1.33 ns (access
-bench). The split is far above its limit because the bitline keeps falling at 2 to 3 mV/ps through
-the two gates from done to sae. Both terms are kept on purpose for now, and the model will carry
-them.
+At ss_cold the replica word line rises 7.9 ps after wl15 (access bench). The split is far above its
+limit because the bitline keeps falling at 2 to 3 mV/ps through the two gates from done to sae.
+Both terms are kept on purpose for now, and the model will carry them. Note that the VVDD time
+with CLK held high is 9.73 ns at ss_cold, close to the 10 ns that the project's row states.
+
+The wake and sleep benches start asleep from the long-sleep state, which a 10 ms run of the whole
+macro settled to: bitlines at 38 to 46 mV and the replica bitline at 1.6 to 30 mV
+(doc/sweeps/sleep_state.txt). The split terms before and after the drawn column are in
+doc/runs/split_terms.txt, and the crossings of the specification's ranges in doc/crossings/.
 
 ## Using it
 

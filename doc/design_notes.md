@@ -44,7 +44,9 @@ Each design failure met on the way, with its cause and fix. Figures name the run
 
 **12 of the 150 read runs stalled in CI.** The read bench set only the cell under test by `.ic`, so the other 15 cells of the column started at whatever the operating point gave, and with mismatch some sat near their metastable point. At reltol 1e-3 nine runs stalled in the first nanosecond as those cells fell to one side, and at 1e-4 two ss_cold samples failed their operating point. Three more stalled at an access edge at 1e-3 (fs_hot sample 10, ss_cold samples 10 and 24). Every cell of the column now starts from `.ic`, and the read bench keeps the project's reltol of 1e-4, which ran all twelve through by hand (about 40 CPU seconds each).
 
-**The read bench took 21 to 43 CPU seconds a run.** It kept the project's reltol of 1e-4 because a few mismatch samples had stalled at 1e-3. With every latch and storage node of the bench set by `.ic` (the sleep control's latches and mutual exclusion, the output latch, the capture flip-flop's slave, every cell of the column) and the large transients' tolerances (reltol 1e-3, vntol 1e-5, abstol 1e-11), one ss_cold sample took 15 s and moved the split by 3% (703 against 684 mV). Reltol 1e-3 alone stalled on vdd at 22 ns, as it did in the macro bench. A run of 40 samples at ss_cold with seed 4242, the seed whose draw had failed its operating point before, finished every sample with 0 read errors and a worst split of 579 mV (doc/runs/read_ss_cold_seed4242.txt).
+**The read bench took 21 to 43 CPU seconds a run.** It kept the project's reltol of 1e-4 because a few mismatch samples had stalled at 1e-3. With every latch and storage node of the bench set by `.ic` (the sleep control's latches and mutual exclusion, the output latch, the capture flip-flop's slave, every cell of the column) and the large transients' tolerances (reltol 1e-3, vntol 1e-5, abstol 1e-11), one ss_cold sample took 15 s and moved the split by 3% (703 against 684 mV). Reltol 1e-3 alone stalled on vdd at 22 ns, as it did in the macro bench. A run of 40 samples at ss_cold with seed 4242, the seed whose draw had failed its operating point before, finished every sample with 0 read errors and a worst split of 579 mV on the schematic column.
+
+**With the extracted column 4 of the 150 read runs stalled in CI** (sf_cold samples 2, 11 and 20 and fs_hot sample 8, "timestep too small" on vdd at 2.7, 11.5 and 27.5 ns, each at an access edge). On those four decks abstol 1e-10 cured two, and a largest step of 0.1 ns cured all four (by hand). With the 0.1 ns step all 150 CI samples ran through at 12 to 25 CPU seconds each, with a worst split of 555 mV at sf_cold sample 6 and 0 read errors (`signoff sim signoff/murrep.toml read -j 6`). The same bench with seed 4242 stalled 1 of 40 samples at ss_cold (27.8 ns, at the sense of the second read), and the other 39 gave 0 read errors and a worst split of 595 mV (doc/runs/read_ss_cold_seed4242.txt). Adding abstol 1e-10 to the 0.1 ns step ran that sample through but stalled sf_cold sample 22 of CI's own seeds instead, and six other settings each ran the failing deck through, so the stall moves with any change rather than going away. The bench keeps abstol 1e-11 with the 0.1 ns step, and the residual stall rate of about 1 in 40 to 1 in 150 samples is an open item (`read_stalls` in signoff/pending).
 
 **A nodeset made the retention voltage bench fall back to a transient operating point.** With the drawable cell, none of the 150 drv runs needed ngspice's transient fallback (no "Transient op" in any run log). A `.nodeset` of q low and qb at the corner supply was tried as a defined start, and 13 of the 150 runs then fell back, because the bisection lowers the array supply far below the nodeset's qb. The nodeset was removed.
 
