@@ -79,9 +79,9 @@ Timing rules for the user:
 
 ## Results
 
-The figures below come from one CI run of `make check` in a fresh clone of commit @@COMMIT@@ on 8 cores
+The figures below come from one CI run of `make check` in a fresh clone of commit 96254b7 on 8 cores
 (`signoff run signoff/column.toml`, SIGNOFF PASS, and `signoff run signoff/murrep.toml`, SIGNOFF
-OPEN with the model and self-test items open, @@WALL@@ minutes of wall time in all). Mismatch rows
+OPEN with the model and self-test items open, 16.4 minutes of wall time in all). Mismatch rows
 take 30 fixed-seed samples at every corner. The source column says what was simulated: "extracted
 column" means that the drawn column's extraction (capacitance only) stands in for column 15 of
 murrep_critical, or for every column of murrep, with the other blocks on their schematics.
@@ -92,7 +92,7 @@ signoff's own table calls such mixed netlists "schematic", because they are not 
 | Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted column | macro |
 | Supply current, alternating 50 MHz reads and writes | at most 200 uA | 81.4 uA | tt | extracted column | macro |
 | Read access, CLK to the last Q bit | at most 8 ns | 2.64 ns | ss_cold | extracted column | access |
-| Bitline split at sense enable, worst sample | at least 60 mV | @@SPLIT@@ | @@SPLITWHERE@@ | extracted column | read |
+| Bitline split at sense enable, worst sample | at least 60 mV | 555 mV | sf_cold, sample 6 | extracted column | read |
 | Read errors in the same samples | 0 | 0 | every corner, 150 samples | extracted column | read |
 | Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 122.7 mV | fs_hot | schematic, drawn junctions | snm |
 | Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 212.4 mV | sf_cold | schematic, drawn junctions | write |
@@ -116,7 +116,8 @@ Further figures that the same run printed:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-@@SPLITROWS@@
+| Split at the detector threshold, worst sample (mV) | 298 | 267 | 318 | 233 | 293 |
+| Split at sense enable, worst sample (mV) | 724 | 627 | 761 | 555 | 712 |
 | SLEEP falling to READY, from a long sleep (ns) | 2.10 | 3.33 | 1.59 | 2.68 | 2.74 |
 | SLEEP falling to Q of the first read (ns) | 4.16 | 6.64 | 3.08 | 5.30 | 5.41 |
 | Peak supply current during wake (mA) | 2.95 | 1.70 | 4.72 | 2.34 | 2.05 |
@@ -217,26 +218,34 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 | sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |
 | sleep_state, vvdd_force, ready_race | murrep, or murrep_critical | the 10 ms sleep that sets the long-sleep state, VVDD forced with the header off, the first edge moved around READY; `make sweeps` | none |
 
-CPU seconds of one run (ngspice's analysis time), from the same CI run. For mismatch rows the
-range over the 30 samples is given.
+CPU seconds of one run (ngspice's analysis time) against each bench's budget, from the same CI
+run, faults included (the planted bitcell fault reruns the 150 snm runs). For mismatch rows the
+range over the samples is given.
 
-| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| macro | 938 | 1228 | 635 | 1227 | 617 |
-| access | | 120 | | | |
-| read | 21 to 39 | 24 to 43 | 20 to 28 | 24 to 31 | 22 to 35 |
-| snm | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 |
-| write | 0.3 to 0.6 | 0.3 to 0.8 | 0.3 to 0.6 | 0.3 to 0.6 | 0.3 to 0.6 |
-| drv | 0.9 to 1.8 | 0.7 to 8.2 | 0.9 to 1.2 | 0.9 to 2.6 | 0.9 to 2.5 |
-| wake | 126 | 180 | 123 | 147 | 220 |
-| sleep | | | 113 | | |
-| powerup | | 140 | 110 | | |
-| sleep_race | 39 | 62 | 37 | 41 | 38 |
-| sleep_short | 33 | 53 | 34 | 38 | 38 |
+| Bench | Budget a run | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs | Sum (s) |
+|---|---|---|---|---|---|---|---|---|
+| macro | 850 | 637 | 710 | 590 | 657 | 633 | 5 | 3228 |
+| access | 120 | | 47 | | | | 1 | 47 |
+| read | 25 | 11 to 18 | 11 to 24 | 11 to 23 | 11 to 17 | 10 to 15 | 150 | 2122 |
+| snm | 1 | 0.1 | 0.1 | 0.1 | 0.1 to 0.2 | 0.1 | 300 | 24 |
+| write | 1 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 150 | 49 |
+| drv | 2 | 0.8 to 1.0 | 0.7 to 0.8 | 0.8 to 0.9 | 0.8 to 1.5 | 0.8 to 1.6 | 150 | 127 |
+| wake | 250 | 147 | 152 | 151 | 138 | 140 | 5 | 728 |
+| sleep | 120 | | | 52 | | | 1 | 52 |
+| powerup | 180 | | 129 | 87 | | | 2 | 216 |
+| sleep_race | 80 | 32 | 55 | 35 | 34 | 37 | 5 | 193 |
+| sleep_short | 100 | 46 | 46 | 47 | 54 | 54 | 5 | 247 |
 
-The spec check of `signoff run` took 1436 s of wall time on 8 cores, and the whole `.ci/run` 1441 s. The two-cycle
-pilot that timed the macro bench first took 40 s at tt (reltol 1e-4, before the bench settings
-were final). The large transients run at reltol 1e-3 with vntol 1e-5 and abstol 1e-11, and
+The budgets add up to 195 CPU minutes with about 200 CPU seconds for the column configuration,
+within the 200 CPU minutes that CI may spend on a 2-core machine. The simulations above took 7033
+CPU seconds (117 minutes). The whole `.ci/run` took 16.4 minutes of wall time on 8 cores and 125.4
+CPU minutes in all (user and system time of every process, from `time`), which includes the
+column's DRC, LVS, extraction, its bench, the kit-rule measurement, the layout fault and the
+model loading of every ngspice run. On 2 cores that is about 63 minutes of CI's 120.
+
+The large transients run at reltol 1e-3 with vntol 1e-5, abstol 1e-10 and a 1e12 ohm shunt on
+every node, and the read bench at reltol 1e-3 with abstol 1e-11 and the shunt. The wake,
+sleep_short and read benches hold their largest step to 0.1 ns and ready_race to 0.05 ns.
 `doc/design_notes.md` says why.
 
 ## Open items
