@@ -259,34 +259,32 @@ def wake_bench():
     return "\n".join(lines) + "\n"
 
 
-def sleep_bench():
-    """The whole macro asleep for long, its supply current averaged once the fast nodes have settled."""
+def asleep_supply_bench(title, fixture, stop, window_start, figures):
+    """The whole macro asleep for long, its supply current averaged over the end of the run."""
     top = "murrep"
     waves = Waves(INPUTS, high=("sleep",))
-    lines = common("retention current of the whole murrep", top, waves)
+    lines = common(title, top, waves) + fixture
     lines += ["* asleep for long, every cell holding its checkerboard"]
     lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
-    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 100n", "", ".control", "run", "rusage time",
-              "meas tran supply_avg avg i(vsupply) from=50n to=100n", "meas tran vvdd_end find v(xdut.vvdd) at=100n",
-              "let i_retention_ua = -supply_avg * 1e6", "let vvdd_sleep_mv = vvdd_end * 1e3",
-              "print i_retention_ua vvdd_sleep_mv", ".endc", ".end"]
+    current, rail = figures
+    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", f".tran 1n {stop}n", "", ".control", "run", "rusage time",
+              f"meas tran supply_avg avg i(vsupply) from={window_start}n to={stop}n", f"meas tran vvdd_end find v(xdut.vvdd) at={stop}n",
+              f"let {current} = -supply_avg * 1e6", f"let {rail} = vvdd_end * 1e3",
+              f"print {current} {rail}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sleep_bench():
+    """The whole macro asleep for long, its supply current averaged once the fast nodes have settled."""
+    return asleep_supply_bench("retention current of the whole murrep", [], 100, 50, ("i_retention_ua", "vvdd_sleep_mv"))
 
 
 def vvdd_force_bench():
     """The whole macro asleep with its gated rail forced to vvdd_force through 1 ohm, against the clamp, and its supply current."""
-    top = "murrep"
-    waves = Waves(INPUTS, high=("sleep",))
-    lines = common("retention current of the whole murrep with the gated rail forced", top, waves)
-    lines += ["* the forced rail, which the header leaves off and the clamp fights", ".param vvdd_force=0",
-              "vforce force_src 0 {vvdd_force}", "xforce_r force_src xdut.vvdd Rparasitic r=1", ""]
-    lines += ["* asleep for long, every cell holding its checkerboard"]
-    lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
-    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd)", ".tran 1n 60n", "", ".control", "run", "rusage time",
-              "meas tran supply_avg avg i(vsupply) from=30n to=60n", "meas tran vvdd_end find v(xdut.vvdd) at=60n",
-              "let i_vdd_ua = -supply_avg * 1e6", "let vvdd_mv = vvdd_end * 1e3",
-              "print i_vdd_ua vvdd_mv", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    fixture = ["* the forced rail, which the header leaves off and the clamp fights", ".param vvdd_force=0",
+               "vforce force_src 0 {vvdd_force}", "xforce_r force_src xdut.vvdd Rparasitic r=1", ""]
+    return asleep_supply_bench("retention current of the whole murrep with the gated rail forced", fixture, 60, 30,
+                               ("i_vdd_ua", "vvdd_mv"))
 
 
 SLEEP_STATE_TIMES_US = (1, 10, 100, 1000, 10000)
