@@ -85,7 +85,8 @@ OPEN with the model and self-test items open, 16.4 minutes of wall time in all).
 take 30 fixed-seed samples at every corner. The source column says what was simulated: "extracted
 column" means that the drawn column's extraction (capacitance only) stands in for column 15 of
 murrep_critical, or for every column of murrep, with the other blocks on their schematics.
-signoff's own table calls such mixed netlists "schematic", because they are not wholly extracted.
+signoff's own table labels these rows "on the schematic", but the netlists that it simulated hold
+the extraction (the 461 extracted capacitors of the column in each run's cells.spice).
 
 | Figure | Specification | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
