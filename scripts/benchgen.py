@@ -96,8 +96,7 @@ def awake_state(top, words, outputs=None):
             if real_cell(top, row, c):
                 ic[storage_node(top, row, c)] = bits[c]
                 ic[storage_node(top, row, c, "qb")] = 1 - bits[c]
-    return [".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in chunk)
-            for chunk in _chunks(list(ic.items()), 6)]
+    return ic_lines((node, f"{{{level}*vdd}}") for node, level in ic.items())
 
 
 def asleep_state(top, words, floating):
@@ -112,8 +111,8 @@ def asleep_state(top, words, floating):
             if real_cell(top, row, c):
                 ic[storage_node(top, row, c)] = bits[c]
                 ic[storage_node(top, row, c, "qb")] = 1 - bits[c]
-    lines = [".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in chunk) for chunk in _chunks(list(ic.items()), 6)]
-    lines += [".ic " + " ".join(f"v(xdut.{node})={volts}" for node, volts in chunk) for chunk in _chunks(list(floating.items()), 6)]
+    lines = ic_lines((node, f"{{{level}*vdd}}") for node, level in ic.items())
+    lines += ic_lines((f"xdut.{node}", volts) for node, volts in floating.items())
 
     # With nominal devices every sense amplifier would power up exactly balanced, and the step
     # control stalled there at the cold corners. latchb starts 1 mV above latch in place of the
@@ -122,7 +121,7 @@ def asleep_state(top, words, floating):
     for c in range(COLUMNS):
         latches[column_node(top, c, "xsense", "latch")] = 0
         latches[column_node(top, c, "xsense", "latchb")] = SENSE_START_V
-    return lines + [".ic " + " ".join(f"v({node})={volts}" for node, volts in chunk) for chunk in _chunks(list(latches.items()), 6)]
+    return lines + ic_lines(latches.items())
 
 
 SENSE_START_V = 0.001
@@ -146,6 +145,20 @@ def column_node(top, column, instance, net):
 
 def storage_node(top, row, column, side="q"):
     return column_node(top, column, f"xcell{row}", side)
+
+
+def ic_lines(values):
+    """.ic lines of six (node, value) pairs each, the value as it is written in the deck."""
+    return [".ic " + " ".join(f"v({node})={value}" for node, value in chunk) for chunk in _chunks(list(values), 6)]
+
+
+def timed_pwl(name, edges, start_high=False):
+    """A PWL source whose edge times are expressions in ns, so that a .param can move them."""
+    points = ["0 {vdd}" if start_high else "0 0"]
+    for time, level in edges:
+        points.append(f"{{({time}-{EDGE_NS / 2})*1e-9}} {{{1 - level}*vdd}}")
+        points.append(f"{{({time}+{EDGE_NS / 2})*1e-9}} {{{level}*vdd}}")
+    return f"v{name}_src {name}_src 0 pwl(" + " ".join(points) + ")"
 
 
 def _chunks(items, size):

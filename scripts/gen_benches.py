@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from benchgen import (EDGE_NS, INPUTS, RELTOL, COLUMNS, PERIOD_NS, ROWS, SAMPLE_NS, SETUP_NS, STDCELLS, Waves, asleep_state, awake_state, checkerboard, storage_node,
+from benchgen import (INPUTS, RELTOL, COLUMNS, PERIOD_NS, ROWS, SAMPLE_NS, SETUP_NS, STDCELLS, Waves, asleep_state, awake_state, checkerboard, storage_node, timed_pwl,
                       drivers, inverse, macro_instance, output_loads, real_cell, supply)
 
 START_NS = 6.0
@@ -203,11 +203,8 @@ def wake_bench():
     waves.set("wake_window", clock_fall + 1, 1)
     lines = clock_after_ready(common("sleep and wake of the whole murrep", top, waves))
     lines = [line for line in lines if not line.startswith("vsleep_src ")]
-    half = EDGE_NS / 2
     edges = [(1.0, 0), (f"{write_edge:g}+sleep_offset", 1), (second_wake, 0)]
-    points = ["0 {vdd}"] + [f"{{({time}{sign}{half:g})*1e-9}} {{{level if sign == '+' else 1 - level}*vdd}}"
-                             for time, level in edges for sign in "-+"]
-    lines += ["* SLEEP rises sleep_offset after the write's edge", f"vsleep_src sleep_src 0 pwl(" + " ".join(points) + ")",
+    lines += ["* SLEEP rises sleep_offset after the write's edge", timed_pwl("sleep", edges, start_high=True),
               ".param sleep_offset=0.3", ".csparam sleep_offset={sleep_offset}", ""]
     lines += ["* asleep for long, every cell holding its checkerboard"]
     lines += asleep_state(top, stored, long_sleep_floating(top)) + [""]

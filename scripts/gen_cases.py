@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from benchgen import COLUMNS, EDGE_NS, INPUTS, PERIOD_NS, ROWS, Waves, asleep_state, awake_state, checkerboard, inverse, real_cell, storage_node
+from benchgen import COLUMNS, INPUTS, PERIOD_NS, ROWS, Waves, asleep_state, awake_state, checkerboard, inverse, real_cell, storage_node, timed_pwl
 from gen_benches import change_error, clock_after_ready, common, control_start, last_edge, level_error, long_sleep_floating, sums
 
 TOP = "murrep_critical"
@@ -14,12 +14,8 @@ SETUP_NS = 0.5
 
 
 def timed_source(name, edges):
-    """A PWL input whose edge times are expressions in ns, so that a .param can move them."""
-    points = ["0 0"]
-    for time, level in edges:
-        points.append(f"{{({time}-{EDGE_NS / 2})*1e-9}} {{{1 - level}*vdd}}")
-        points.append(f"{{({time}+{EDGE_NS / 2})*1e-9}} {{{level}*vdd}}")
-    return [f"v{name}_src {name}_src 0 pwl(" + " ".join(points) + ")", f"xdrv_{name} {name} {name}_src vdd_io 0 sg13g2_buf_1"]
+    """A timed PWL input through its kit buffer."""
+    return [timed_pwl(name, edges), f"xdrv_{name} {name} {name}_src vdd_io 0 sg13g2_buf_1"]
 
 
 def read_word_inputs(waves):
