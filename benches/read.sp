@@ -96,8 +96,9 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 .ic v(xcolumn.xcell0.q)={0*vdd} v(xcolumn.xcell0.qb)={1*vdd} v(xcolumn.xcell1.q)={1*vdd} v(xcolumn.xcell1.qb)={0*vdd} v(xcolumn.xcell2.q)={0*vdd} v(xcolumn.xcell2.qb)={1*vdd} v(xcolumn.xcell3.q)={1*vdd} v(xcolumn.xcell3.qb)={0*vdd} v(xcolumn.xcell4.q)={0*vdd} v(xcolumn.xcell4.qb)={1*vdd} v(xcolumn.xcell5.q)={1*vdd} v(xcolumn.xcell5.qb)={0*vdd} v(xcolumn.xcell6.q)={0*vdd} v(xcolumn.xcell6.qb)={1*vdd} v(xcolumn.xcell7.q)={1*vdd} v(xcolumn.xcell7.qb)={0*vdd} v(xcolumn.xcell8.q)={0*vdd} v(xcolumn.xcell8.qb)={1*vdd} v(xcolumn.xcell9.q)={1*vdd} v(xcolumn.xcell9.qb)={0*vdd} v(xcolumn.xcell10.q)={0*vdd} v(xcolumn.xcell10.qb)={1*vdd} v(xcolumn.xcell11.q)={1*vdd} v(xcolumn.xcell11.qb)={0*vdd} v(xcolumn.xcell12.q)={0*vdd} v(xcolumn.xcell12.qb)={1*vdd} v(xcolumn.xcell13.q)={1*vdd} v(xcolumn.xcell13.qb)={0*vdd} v(xcolumn.xcell14.q)={0*vdd} v(xcolumn.xcell14.qb)={1*vdd}
 
 .save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
-* The large transients' tolerances halve the run time for about 3% in the split. At reltol
-* 1e-3 alone the step control stalled on vdd, as in the macro benches.
+* Reltol 1e-3 halves the run time for about 3% in the split. At 1e-3 alone the step control
+* stalled on vdd, as in the macro benches. abstol stays at 1e-11 rather than the macro benches'
+* 1e-10, which moved a stall onto one of CI's samples.
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12
 * With the extracted column a few samples stalled on vdd at an access edge with 0.5 ns steps,
 * so the largest step is 0.1 ns.
