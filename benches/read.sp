@@ -31,9 +31,9 @@ xdrv_a a15 high_src vdd_io 0 sg13g2_buf_1
 xdrv_sleep sleep low_src vdd_io 0 sg13g2_buf_1
 
 * the blocks on the path, as in murrep_critical
-xsleep clk ce sleep done vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control
+xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control
 xheader small_n big_n vclamp vvdd vdd 0 header
-xcontrol act we a15 a15 a15 a15 done al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n vvdd vdd 0 control
+xcontrol act we a15 a15 a15 a15 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control
 xdecoder al0 al1 al2 al3 wl_en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
 xreplica rwl pre_n rbl done vvdd vdd 0 replica
 xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae out outb vvdd vdd 0 column
@@ -65,7 +65,7 @@ xwl_load14 0 wl14 0 0 sg13_lv_nmos w=9.30u l=0.13u
 xwl_load15 0 wl15 0 0 sg13_lv_nmos w=9.30u l=0.13u
 * word line 15 across the other 15 columns, the replica row across all 16
 xwl_wire15 wl15 0 cparasitic c={21.0e-15/cap_cpara}
-xrwl_load 0 rwl 0 0 sg13_lv_nmos w=8.68u l=0.13u
+xrwl_load 0 rwl 0 0 sg13_lv_nmos w=4.96u l=0.13u
 xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}
 
 * the other 15 columns on the control outputs, as summed gates
@@ -95,7 +95,8 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 .ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
 .ic v(xcolumn.xcell0.q)={0*vdd} v(xcolumn.xcell0.qb)={1*vdd} v(xcolumn.xcell1.q)={1*vdd} v(xcolumn.xcell1.qb)={0*vdd} v(xcolumn.xcell2.q)={0*vdd} v(xcolumn.xcell2.qb)={1*vdd} v(xcolumn.xcell3.q)={1*vdd} v(xcolumn.xcell3.qb)={0*vdd} v(xcolumn.xcell4.q)={0*vdd} v(xcolumn.xcell4.qb)={1*vdd} v(xcolumn.xcell5.q)={1*vdd} v(xcolumn.xcell5.qb)={0*vdd} v(xcolumn.xcell6.q)={0*vdd} v(xcolumn.xcell6.qb)={1*vdd} v(xcolumn.xcell7.q)={1*vdd} v(xcolumn.xcell7.qb)={0*vdd} v(xcolumn.xcell8.q)={0*vdd} v(xcolumn.xcell8.qb)={1*vdd} v(xcolumn.xcell9.q)={1*vdd} v(xcolumn.xcell9.qb)={0*vdd} v(xcolumn.xcell10.q)={0*vdd} v(xcolumn.xcell10.qb)={1*vdd} v(xcolumn.xcell11.q)={1*vdd} v(xcolumn.xcell11.qb)={0*vdd} v(xcolumn.xcell12.q)={0*vdd} v(xcolumn.xcell12.qb)={1*vdd} v(xcolumn.xcell13.q)={1*vdd} v(xcolumn.xcell13.qb)={0*vdd} v(xcolumn.xcell14.q)={0*vdd} v(xcolumn.xcell14.qb)={1*vdd}
 
-.save v(vdd) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl)
+.save v(vdd) v(vdd_src) i(vsupply) v(bl) v(blb) v(sae) v(done) v(q) v(wl15) v(rwl) v(pre_n) v(wr_en)
+.save v(xout.data) v(xout.data_n)
 * Reltol 1e-3 halves the run time for about 3% in the split. At 1e-3 alone the step control
 * stalled on vdd, as in the macro benches. abstol stays at 1e-11 rather than the macro benches'
 * 1e-10, which moved a stall onto one of CI's samples.
@@ -142,6 +143,90 @@ if split_detector_one_mv lt split_detector_zero_mv
 end
 let bit_errors = (q_read0 gt half) + (q_read1 lt half)
 let bits_checked = 2
+
+* word line after sae, sae width and the output latch's margin, on both reads
+* The latch holds once sae falls, so its data must have settled before then.
+let low = 0.1 * supply_level
+let high = 0.9 * supply_level
+meas tran t_wlf1 when v(wl15)=$&half fall=2
+meas tran t_wlf0 when v(wl15)=$&half fall=4
+meas tran t_saef1 when v(sae)=$&half fall=1
+meas tran t_saef0 when v(sae)=$&half fall=2
+meas tran t_data1 when v(xout.data)=$&high rise=1
+meas tran t_datan1 when v(xout.data_n)=$&low fall=1
+meas tran t_data0 when v(xout.data)=$&low fall=1
+meas tran t_datan0 when v(xout.data_n)=$&high rise=1
+let wl_after_sae_ps = 1e12 * ((t_wlf1 - t_sae1) + (t_wlf0 - t_sae0) + mag((t_wlf1 - t_sae1) - (t_wlf0 - t_sae0))) / 2
+let sae_width_ps = 1e12 * ((t_saef1 - t_sae1) + (t_saef0 - t_sae0) - mag((t_saef1 - t_sae1) - (t_saef0 - t_sae0))) / 2
+let settle1 = ((t_data1) + (t_datan1) + mag((t_data1) - (t_datan1))) / 2
+let settle0 = ((t_data0) + (t_datan0) + mag((t_data0) - (t_datan0))) / 2
+let latch_margin_ps = 1e12 * ((t_saef1 - settle1) + (t_saef0 - settle0) - mag((t_saef1 - settle1) - (t_saef0 - settle0))) / 2
+
+* precharge against open word lines, every access
+* A precharge device conducts once pre_n is a tenth of the supply below it, and an
+* access device once its word line is a tenth above ground. The clearance is the
+* shorter of precharge off to word line on and word line off to precharge on.
+let clearance = 1
+let access = 1
+while access le 4
+  meas tran t_pre_off when v(pre_n)=$&high rise=$&access
+  meas tran t_pre_on when v(pre_n)=$&high fall=$&access
+  meas tran t_wl_on when v(wl15)=$&low rise=$&access
+  meas tran t_wl_off when v(wl15)=$&low fall=$&access
+  meas tran t_rwl_on when v(rwl)=$&low rise=$&access
+  meas tran t_rwl_off when v(rwl)=$&low fall=$&access
+  let edges = vector(5)
+  let edges[0] = clearance
+  let edges[1] = t_wl_on - t_pre_off
+  let edges[2] = t_rwl_on - t_pre_off
+  let edges[3] = t_pre_on - t_wl_off
+  let edges[4] = t_pre_on - t_rwl_off
+  let clearance = vecmin(edges)
+  let access = access + 1
+end
+let precharge_clearance_ps = 1e12 * clearance
+
+* write drivers hold their bitline until the word line is off
+meas tran t_wlo1 when v(wl15)=$&low fall=1
+meas tran t_wlo3 when v(wl15)=$&low fall=3
+meas tran t_wr1 when v(wr_en)=$&half fall=1
+meas tran t_wr3 when v(wr_en)=$&half fall=2
+let write_hold_ps = 1e12 * ((t_wr1 - t_wlo1) + (t_wr3 - t_wlo3) - mag((t_wr1 - t_wlo1) - (t_wr3 - t_wlo3))) / 2
+
+* word line pulses, counted in each access's 8 ns
+let on = v(wl15) gt half
+let points = length(on)
+let rises = on[1,points-1] * (1 - on[0,points-2])
+let rise_time = time[1,points-1]
+let wl_pulses_min = 10
+let wl_pulses_max = 0
+let access = 0
+while access lt 4
+  let start = 2e-9 + 8e-9 * access
+  let inside = (rise_time ge start) * (rise_time lt start + 8e-9)
+  let pulses = mean(rises * inside) * length(rises)
+  if pulses lt wl_pulses_min
+    let wl_pulses_min = pulses
+  end
+  if pulses gt wl_pulses_max
+    let wl_pulses_max = pulses
+  end
+  let access = access + 1
+end
+
+* supply energy of the path, each access's 8 ns
+* One real column and the gate loads of the other fifteen; the macro's supply_current
+* row covers all sixteen columns.
+let power = -v(vdd_src) * i(vsupply)
+meas tran e_write1 integ power from=2n to=10n
+meas tran e_read1 integ power from=10n to=18n
+meas tran e_write0 integ power from=18n to=26n
+meas tran e_read0 integ power from=26n to=34n
+let energy_read_pj = 1e12 * (e_read1 + e_read0) / 2
+let energy_write_pj = 1e12 * (e_write1 + e_write0) / 2
+
 print split_mv split_detector_mv split_zero_mv split_one_mv bit_errors bits_checked
+print wl_after_sae_ps sae_width_ps latch_margin_ps precharge_clearance_ps write_hold_ps
+print wl_pulses_min wl_pulses_max energy_read_pj energy_write_pj
 .endc
 .end

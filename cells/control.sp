@@ -1,99 +1,137 @@
 * access control on the gated rail
-.subckt control act we a0 a1 a2 a3 done al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n vvdd vdd vss
+
+* input latch, transparent while hold is low
+* The input pair is twice the feedback width so a new input overrides the held state.
+.subckt input_latch d hold hold_n q q_n vvdd vdd vss
+xin_p1 in_p d vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xin_p2 q_n hold in_p vdd sg13_lv_pmos w=0.30u l=0.13u
+xin_n2 q_n hold_n in_n vss sg13_lv_nmos w=0.20u l=0.13u
+xin_n1 in_n d vss vss sg13_lv_nmos w=0.20u l=0.13u
+xout_p q q_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xout_n q q_n vss vss sg13_lv_nmos w=0.60u l=0.13u
+xfb_p1 fb_p q vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xfb_p2 q_n hold_n fb_p vdd sg13_lv_pmos w=0.15u l=0.13u
+xfb_n2 q_n hold fb_n vss sg13_lv_nmos w=0.15u l=0.13u
+xfb_n1 fb_n q vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends input_latch
+
+.subckt control act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd vss
 
 * access state from the always-on side
-xact_p act_n act vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
-xact_n act_n act vss vss sg13_lv_nmos w=1.20u l=0.13u
+* act_n drives the word line enable and the hold inverter, about 14 um
+xact_p act_n act vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
+xact_n act_n act vss vss sg13_lv_nmos w=2.40u l=0.13u
 xhold_p hold act_n vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xhold_n hold act_n vss vss sg13_lv_nmos w=1.20u l=0.13u
 xholdn_p hold_n hold vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xholdn_n hold_n hold vss vss sg13_lv_nmos w=1.20u l=0.13u
 
-* input latches, transparent while idle, closed for the whole access
+* input latches, closed for the whole access
 * Address and write enable settle through them before act rises, so
 * wl_en is always the last input to reach the decoder.
-xla0_ip1 la0_ip a0 vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xla0_ip2 al0_n hold la0_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xla0_in2 al0_n hold_n la0_in vss sg13_lv_nmos w=0.20u l=0.13u
-xla0_in1 la0_in a0 vss vss sg13_lv_nmos w=0.20u l=0.13u
-xla0_op al0 al0_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xla0_on al0 al0_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-xla0_fp1 la0_fp al0 vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xla0_fp2 al0_n hold_n la0_fp vdd sg13_lv_pmos w=0.15u l=0.13u
-xla0_fn2 al0_n hold la0_fn vss sg13_lv_nmos w=0.15u l=0.13u
-xla0_fn1 la0_fn al0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xlatch_a0 a0 hold hold_n al0 al0_n vvdd vdd vss input_latch
+xlatch_a1 a1 hold hold_n al1 al1_n vvdd vdd vss input_latch
+xlatch_a2 a2 hold hold_n al2 al2_n vvdd vdd vss input_latch
+xlatch_a3 a3 hold hold_n al3 al3_n vvdd vdd vss input_latch
+xlatch_we we hold hold_n we_l rd_n vvdd vdd vss input_latch
+xrd_p rd we_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xrd_n rd we_l vss vss sg13_lv_nmos w=0.60u l=0.13u
 
-xla1_ip1 la1_ip a1 vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xla1_ip2 al1_n hold la1_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xla1_in2 al1_n hold_n la1_in vss sg13_lv_nmos w=0.20u l=0.13u
-xla1_in1 la1_in a1 vss vss sg13_lv_nmos w=0.20u l=0.13u
-xla1_op al1 al1_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xla1_on al1 al1_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-xla1_fp1 la1_fp al1 vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xla1_fp2 al1_n hold_n la1_fp vdd sg13_lv_pmos w=0.15u l=0.13u
-xla1_fn2 al1_n hold la1_fn vss sg13_lv_nmos w=0.15u l=0.13u
-xla1_fn1 la1_fn al1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* write timer, done delayed by two long-gate inverters
+* The write's word line stays on this much longer than a read's, for the cell to
+* flip against its pull-up at sf_cold.
+xwt1_p write_late_n done vvdd vdd sg13_lv_pmos w=0.30u l=0.50u
+xwt1_n write_late_n done vss vss sg13_lv_nmos w=0.15u l=0.50u
+xwt2_p write_late write_late_n vvdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xwt2_n write_late write_late_n vss vss sg13_lv_nmos w=0.40u l=0.13u
 
-xla2_ip1 la2_ip a2 vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xla2_ip2 al2_n hold la2_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xla2_in2 al2_n hold_n la2_in vss sg13_lv_nmos w=0.20u l=0.13u
-xla2_in1 la2_in a2 vss vss sg13_lv_nmos w=0.20u l=0.13u
-xla2_op al2 al2_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xla2_on al2 al2_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-xla2_fp1 la2_fp al2 vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xla2_fp2 al2_n hold_n la2_fp vdd sg13_lv_pmos w=0.15u l=0.13u
-xla2_fn2 al2_n hold la2_fn vss sg13_lv_nmos w=0.15u l=0.13u
-xla2_fn1 la2_fn al2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* done latch, finish = act and (done and rd or write_late and we_l or finish)
+* Set at done on reads and at the write timer on writes, cleared only when act falls.
+* It ends the word line, holds it off while the replica bitline recovers and done
+* falls again, and holds sae. done sits next to the output, act below.
+xfin_nd finish_n done fin_s1 vss sg13_lv_nmos w=1.50u l=0.13u
+xfin_nr fin_s1 rd fin_s0 vss sg13_lv_nmos w=1.50u l=0.13u
+xfin_nl finish_n write_late fin_s2 vss sg13_lv_nmos w=0.60u l=0.13u
+xfin_nw fin_s2 we_l fin_s0 vss sg13_lv_nmos w=0.60u l=0.13u
+xfin_nf finish_n finish fin_s0 vss sg13_lv_nmos w=0.60u l=0.13u
+xfin_na fin_s0 act vss vss sg13_lv_nmos w=2.00u l=0.13u
+xfin_pa finish_n act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xfin_pd fin_p1 done vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xfin_pr fin_p1 rd vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xfin_pl fin_p2 write_late fin_p1 vdd sg13_lv_pmos w=0.45u l=0.13u
+xfin_pw fin_p2 we_l fin_p1 vdd sg13_lv_pmos w=0.45u l=0.13u
+xfin_pf finish_n finish fin_p2 vdd sg13_lv_pmos w=0.45u l=0.13u
+* drives the word line enable's pull-down and its series PMOS, about 12 um
+xfinish_p finish finish_n vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
+xfinish_n finish finish_n vss vss sg13_lv_nmos w=1.80u l=0.13u
 
-xla3_ip1 la3_ip a3 vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xla3_ip2 al3_n hold la3_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xla3_in2 al3_n hold_n la3_in vss sg13_lv_nmos w=0.20u l=0.13u
-xla3_in1 la3_in a3 vss vss sg13_lv_nmos w=0.20u l=0.13u
-xla3_op al3 al3_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xla3_on al3 al3_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-xla3_fp1 la3_fp al3 vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xla3_fp2 al3_n hold_n la3_fp vdd sg13_lv_pmos w=0.15u l=0.13u
-xla3_fn2 al3_n hold la3_fn vss sg13_lv_nmos w=0.15u l=0.13u
-xla3_fn1 la3_fn al3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-xlwe_ip1 lwe_ip we vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xlwe_ip2 rd_l hold lwe_ip vdd sg13_lv_pmos w=0.30u l=0.13u
-xlwe_in2 rd_l hold_n lwe_in vss sg13_lv_nmos w=0.20u l=0.13u
-xlwe_in1 lwe_in we vss vss sg13_lv_nmos w=0.20u l=0.13u
-xlwe_op we_l rd_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xlwe_on we_l rd_l vss vss sg13_lv_nmos w=0.60u l=0.13u
-xlwe_fp1 lwe_fp we_l vvdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xlwe_fp2 rd_l hold_n lwe_fp vdd sg13_lv_pmos w=0.15u l=0.13u
-xlwe_fn2 rd_l hold lwe_fn vss sg13_lv_nmos w=0.15u l=0.13u
-xlwe_fn1 lwe_fn we_l vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* word line enable, drives seventeen decoder inputs
-xwl_p wl_en act_n vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
-xwl_n wl_en act_n vss vss sg13_lv_nmos w=2.40u l=0.13u
-
-* precharge release, drives 21 um of precharge gates
-xpre_p pre_n act_n vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
-xpre_n pre_n act_n vss vss sg13_lv_nmos w=2.40u l=0.13u
-
-* write enable, drives 38 um of bitline pull-down gates
-xwr_p1 wr_g act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xwr_p2 wr_g we_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xwr_n1 wr_g act wr_s vss sg13_lv_nmos w=1.20u l=0.13u
-xwr_n2 wr_s we_l vss vss sg13_lv_nmos w=1.20u l=0.13u
-xwrb_p wr_en wr_g vvdd vdd sg13_lv_pmos w=5.40u l=0.13u
-xwrb_n wr_en wr_g vss vss sg13_lv_nmos w=3.60u l=0.13u
-
-* sense enable, done on reads only
-* sae follows done, so it falls while precharge restores the bitlines and the
-* amplifier's isolation gates reconnect then, not at the next word line.
-xse_p1 se_n done vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xse_p2 se_n rd_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xse_n1 se_n done se_s vss sg13_lv_nmos w=1.20u l=0.13u
-xse_n2 se_s rd_l vss vss sg13_lv_nmos w=1.20u l=0.13u
-* drives sixteen amplifier tails and isolation gates, about 35 um
-xsae_p sae se_n vvdd vdd sg13_lv_pmos w=5.40u l=0.13u
-xsae_n sae se_n vss vss sg13_lv_nmos w=3.60u l=0.13u
+* sense enable on reads, only while act and never before READY
+* go is settled long before done, so done reaches sae through a two-high NAND and
+* one NAND whose single 16 um PMOS drives the sixteen amplifier tails and isolation
+* gates, about 35 um. The finish latch holds sae through the replica's recovery.
+xgo_pr go_n rd vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xgo_py go_n ready vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xgo_pa go_n act vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xgo_nr go_n rd go_s1 vss sg13_lv_nmos w=0.60u l=0.13u
+xgo_ny go_s1 ready go_s2 vss sg13_lv_nmos w=0.60u l=0.13u
+xgo_na go_s2 act vss vss sg13_lv_nmos w=0.60u l=0.13u
+xgoinv_p go go_n vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
+xgoinv_n go go_n vss vss sg13_lv_nmos w=1.20u l=0.13u
+xfast_pd fast_n done vvdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xfast_pg fast_n go vvdd vdd sg13_lv_pmos w=1.20u l=0.13u
+xfast_nd fast_n done fast_s vss sg13_lv_nmos w=6.00u l=0.13u
+xfast_ng fast_s go vss vss sg13_lv_nmos w=6.00u l=0.13u
+xheld_pf held_n finish vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xheld_pg held_n go vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xheld_nf held_n finish held_s vss sg13_lv_nmos w=0.60u l=0.13u
+xheld_ng held_s go vss vss sg13_lv_nmos w=0.60u l=0.13u
+xsae_pf sae fast_n vvdd vdd sg13_lv_pmos w=24.0u l=0.13u
+xsae_ph sae held_n vvdd vdd sg13_lv_pmos w=3.00u l=0.13u
+xsae_nf sae fast_n sae_s vss sg13_lv_nmos w=4.80u l=0.13u
+xsae_nh sae_s held_n vss vss sg13_lv_nmos w=4.80u l=0.13u
 * output latches open only after sae has reached the amplifiers
 xsaen_p sae_n sae vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
 xsaen_n sae_n sae vss vss sg13_lv_nmos w=1.80u l=0.13u
+
+* word line enable, act and not finish, drives seventeen decoder inputs
+* act_n sits next to the output, finish is already low when an access starts.
+xwl_pf wl_s finish vvdd vdd sg13_lv_pmos w=8.00u l=0.13u
+xwl_pa wl_en act_n wl_s vdd sg13_lv_pmos w=8.00u l=0.13u
+xwl_na wl_en act_n vss vss sg13_lv_nmos w=2.40u l=0.13u
+xwl_nf wl_en finish vss vss sg13_lv_nmos w=3.00u l=0.13u
+
+* word lines gone, sensed at the far end of the replica word line
+* A weak long PMOS against a strong NMOS trips near a quarter of the supply, so
+* precharge and the write drivers' release wait until the access devices are off.
+xrwl_p rwl_off rwl vvdd vdd sg13_lv_pmos w=0.15u l=0.50u
+xrwl_n rwl_off rwl vss vss sg13_lv_nmos w=0.60u l=0.13u
+xrel_p1 release_n finish vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xrel_p2 release_n rwl_off vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xrel_n1 release_n finish rel_s vss sg13_lv_nmos w=0.90u l=0.13u
+xrel_n2 rel_s rwl_off vss vss sg13_lv_nmos w=0.90u l=0.13u
+* the access is over, to the always-on access state, which resets act from it
+xfdn_p finished release_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xfdn_n finished release_n vss vss sg13_lv_nmos w=0.60u l=0.13u
+
+* write enable, held until the word lines are gone, drives 38 um of bitline pull-downs
+xwr_pa wr_g act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xwr_pw wr_g we_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xwr_pr wr_g release_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xwr_na wr_g act wr_s1 vss sg13_lv_nmos w=1.80u l=0.13u
+xwr_nw wr_s1 we_l wr_s2 vss sg13_lv_nmos w=1.80u l=0.13u
+xwr_nr wr_s2 release_n vss vss sg13_lv_nmos w=1.80u l=0.13u
+xwrb_p wr_en wr_g vvdd vdd sg13_lv_pmos w=5.40u l=0.13u
+xwrb_n wr_en wr_g vss vss sg13_lv_nmos w=3.60u l=0.13u
+
+* precharge, off with act, back once the word lines are gone and the write drivers off
+* pre_n = act and (release_n or wr_en), so on a write precharge follows wr_en falling.
+xpb_na pre_b act pb_s vss sg13_lv_nmos w=1.80u l=0.13u
+xpb_nr pb_s release_n vss vss sg13_lv_nmos w=1.80u l=0.13u
+xpb_nw pb_s wr_en vss vss sg13_lv_nmos w=0.90u l=0.13u
+xpb_pa pre_b act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xpb_pr pb_p release_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xpb_pw pre_b wr_en pb_p vdd sg13_lv_pmos w=0.90u l=0.13u
+* drives 21 um of precharge gates
+xpre_p pre_n pre_b vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
+xpre_n pre_n pre_b vss vss sg13_lv_nmos w=2.40u l=0.13u
 .ends control

@@ -8,8 +8,11 @@ OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "row_decoder
 # widths in um, all lengths 0.13 um
 INV_N, INV_P = 0.5, 1.0
 NAND2_N, NAND2_P = 1.5, 1.5
-NAND3_N, NAND3_P = 3.0, 1.2
-NOR_N, NOR_P_LOW, NOR_P_HIGH = 0.8, 8.0, 5.5
+# The word line must fall no slower than it rises, so that it ends within a gate and a
+# driver of sense enable: the NAND3 pull-up matches its three-high pull-down into the
+# drivers' gates, and the driver pull-down matches the two-PMOS stack above it.
+NAND3_N, NAND3_P = 3.0, 4.8
+NOR_N, NOR_P_LOW, NOR_P_HIGH = 2.0, 8.0, 5.5
 CLAMP_N = 0.3
 
 # contacted and uncontacted diffusion lengths in um
@@ -102,7 +105,8 @@ def build():
 
     lines += ["", "* wordline drivers and clamps",
               "* The late hi input drives the PMOS next to the wordline, so the inner node",
-              "* of the selected row is already at vvdd when wl_en arrives."]
+              "* of the selected row is already at vvdd when wl_en arrives. Each pull-down",
+              f"* is {NOR_N} um against the {NOR_P_LOW} and {NOR_P_HIGH} um PMOS stack, so the fall is no slower than the rise."]
     for row in range(ROWS):
         lines += driver(f"row{row}", f"wl{row}", f"lo{row & 3}_n", f"hi{row >> 2}_n")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROWS = COLUMNS = 16
 ACCESS_W_UM = 0.31
-ACTIVE_REPLICA_CELLS = 4
+ACTIVE_REPLICA_CELLS = 16
 
 # Wire loads of the lines that are not drawn, from the extracted column (doc/design_notes.md, wire
 # loads). The drawn column's own bitlines and word line segments come with its extraction. Magic
@@ -29,11 +29,11 @@ def shared_blocks():
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     return [
         "* always-on control and header",
-        "xsleep clk ce sleep done vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd vss sleep_control",
+        "xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd vss sleep_control",
         "xheader small_n big_n vclamp vvdd vdd vss header",
         "",
         "* gated periphery",
-        "xcontrol act we a0 a1 a2 a3 done al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n vvdd vdd vss control",
+        "xcontrol act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd vss control",
         f"xdecoder al0 al1 al2 al3 wl_en clamp {wordlines} rwl vvdd vdd vss row_decoder",
         "xreplica rwl pre_n rbl done vvdd vdd vss replica",
         "",
