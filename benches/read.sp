@@ -12,9 +12,13 @@
 .include ../cells/output_latch.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supply through its source impedance
+* supply through the grid, with the decoupling that the always-on domain puts beside the macro
+* With the 2 ohm alone, vdd carried only junctions and gates, a time constant of about a ps, and a
+* sense edge's current step stalled the step control on it. 20 pF is what a few hundred um of
+* standard-cell rows and decap fill give, a plain kit capacitor as the MIM model's 55 mOhm stalls too.
 vsupply vdd_src 0 {vdd}
 xsupply_r vdd_src vdd Rparasitic r=2
+xsupply_c vdd 0 cparasitic c=20p
 vio vdd_io 0 {vdd}
 
 * inputs through kit buffers: word 15 written with 1, read, written with 0, read
@@ -89,7 +93,7 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 .ic v(xsleep.grant)=0 v(xsleep.grant_n)={vdd} v(xsleep.ready_q)={vdd} v(xsleep.ready_qn)=0
 .ic v(xsleep.act_q)=0 v(xsleep.act_qn)={vdd} v(xsleep.armed)={vdd} v(xsleep.armed_n)=0
 .ic v(xsleep.mx_s_n)={vdd} v(xsleep.mx_a_n)={vdd}
-.ic v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
+.ic v(vdd)={vdd} v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
 .ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcapture.net5)=0 v(xcapture.net2)={vdd}
 * the cell under test at 0, the other cells of the column alternating
 .ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}

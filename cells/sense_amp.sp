@@ -2,6 +2,9 @@
 .subckt sense_amp bl blb sae out outb vvdd vdd vss
 
 * bitline isolation
+* The latch nodes start at vvdd with the bitlines and follow the split through
+* 0.3 um PMOS until sae turns them off; a wider pass would add its junction to the
+* latch nodes and slow the decision.
 xpass_bl latch sae bl vdd sg13_lv_pmos w=0.3u l=0.13u
 xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u
 
