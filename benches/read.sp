@@ -69,7 +69,7 @@ xwl_load14 0 wl14 0 0 sg13_lv_nmos w=9.30u l=0.13u
 xwl_load15 0 wl15 0 0 sg13_lv_nmos w=9.30u l=0.13u
 * word line 15 across the other 15 columns, the replica row across all 16
 xwl_wire15 wl15 0 cparasitic c={21.0e-15/cap_cpara}
-xrwl_load 0 rwl 0 0 sg13_lv_nmos w=4.96u l=0.13u
+xrwl_load 0 rwl 0 0 sg13_lv_nmos w=2.51u l=0.13u
 xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}
 
 * the other 15 columns on the control outputs, as summed gates

@@ -101,10 +101,11 @@ xwl_na wl_en act_n vss vss sg13_lv_nmos w=2.40u l=0.13u
 xwl_nf wl_en finish vss vss sg13_lv_nmos w=3.00u l=0.13u
 
 * word lines gone, sensed at the far end of the replica word line
-* A weak long PMOS against a strong NMOS trips near a quarter of the supply, so
-* precharge and the write drivers' release wait until the access devices are off.
-xrwl_p rwl_off rwl vvdd vdd sg13_lv_pmos w=0.15u l=0.50u
-xrwl_n rwl_off rwl vss vss sg13_lv_nmos w=0.60u l=0.13u
+* A small PMOS against a wide NMOS trips at 0.38 to 0.47 of the supply, about the
+* access devices' threshold, so precharge and the write drivers' release wait until
+* they are off. A long 0.15 um PMOS tripped lower but took 0.4 ns to rise.
+xrwl_p rwl_off rwl vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xrwl_n rwl_off rwl vss vss sg13_lv_nmos w=2.00u l=0.13u
 xrel_p1 release_n finish vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xrel_p2 release_n rwl_off vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xrel_n1 release_n finish rel_s vss sg13_lv_nmos w=0.90u l=0.13u
@@ -128,9 +129,10 @@ xwrb_n wr_en wr_g vss vss sg13_lv_nmos w=3.60u l=0.13u
 xpb_na pre_b act pb_s vss sg13_lv_nmos w=1.80u l=0.13u
 xpb_nr pb_s release_n vss vss sg13_lv_nmos w=1.80u l=0.13u
 xpb_nw pb_s wr_en vss vss sg13_lv_nmos w=0.90u l=0.13u
+* the series pull-up starts precharge, so it is twice the width of the others
 xpb_pa pre_b act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xpb_pr pb_p release_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xpb_pw pre_b wr_en pb_p vdd sg13_lv_pmos w=0.90u l=0.13u
+xpb_pr pb_p release_n vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
+xpb_pw pre_b wr_en pb_p vdd sg13_lv_pmos w=1.80u l=0.13u
 * drives 21 um of precharge gates
 xpre_p pre_n pre_b vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
 xpre_n pre_n pre_b vss vss sg13_lv_nmos w=2.40u l=0.13u

@@ -232,7 +232,7 @@ def timing_deck(header, netlist, corner_vdd, thresholds, slowness, stretch=1.0):
         RBL_WIRE.format(node="rbl"),
         "xwl_load 0 wl15 0 0 sg13_lv_nmos w=9.92u l=0.13u",
         "xwl_wire wl15 0 cparasitic c={22.4e-15/cap_cpara}",
-        "xrwl_load 0 rwl 0 0 sg13_lv_nmos w=4.96u l=0.13u",
+        "xrwl_load 0 rwl 0 0 sg13_lv_nmos w=2.51u l=0.13u",
         "xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}",
         "xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=20.8u l=0.13u",
         "xwr_load 0 wr_en 0 0 sg13_lv_nmos w=38.4u l=0.13u",

@@ -7,6 +7,8 @@ from pathlib import Path
 ROWS = COLUMNS = 16
 ACCESS_W_UM = 0.31
 ACTIVE_REPLICA_CELLS = 16
+# the control's sense of the replica word line, one 0.45 um PMOS and one 2.0 um NMOS gate
+RWL_SENSE_GATE_UM = 2.45
 
 # Wire loads of the lines that are not drawn, from the extracted column (doc/design_notes.md, wire
 # loads). The drawn column's own bitlines and word line segments come with its extraction. Magic
@@ -37,8 +39,8 @@ def shared_blocks():
         f"xdecoder al0 al1 al2 al3 wl_en clamp {wordlines} rwl vvdd vdd vss row_decoder",
         "xreplica rwl pre_n rbl done vvdd vdd vss replica",
         "",
-        "* replica row load, a real row has 32 access gates",
-        f"xrwl_load vss rwl vss vss sg13_lv_nmos w={(2 * COLUMNS - ACTIVE_REPLICA_CELLS) * ACCESS_W_UM:.2f}u l=0.13u",
+        "* replica row load, a real row has 32 access gates; the control's sense of rwl is one of them",
+        f"xrwl_load vss rwl vss vss sg13_lv_nmos w={(2 * COLUMNS - ACTIVE_REPLICA_CELLS) * ACCESS_W_UM - RWL_SENSE_GATE_UM:.2f}u l=0.13u",
         wire("rwl_wire", "rwl", COLUMNS * WORDLINE_WIRE_PER_COLUMN_FF),
         wire("rbl_wire", "rbl", BITLINE_WIRE_FF),
         "",

@@ -16,13 +16,13 @@ every bench that holds the column simulates its extraction.
                  VDD (always on)                                  VVDD (gated)
    SLEEP ---> [sleep_control] -- clamp, iso, rst, small_n, big_n, vclamp --> [header] --> VVDD
    CLK, CE -> clock gating latch, mutual exclusion with SLEEP, access state act, READY
-                   |  act                                   ^ done
-   WE, A[3:0] --> [control] -- wl_en, pre_n, wr_en, sae, sae_n, hold
+                   |  act                                   ^ finished
+   WE, A[3:0] --> [control] -- wl_en, pre_n, wr_en, sae, sae_n, hold   <-- done, rwl
                    |  al[3:0], wl_en
                  [row_decoder] -- wl[15:0] --------------+-- rwl (replica row)
                    16 x [column]: 16 bitcells,            |
                    precharge, sense_amp                 [replica]: 16 cells held at 0,
-   D[15:0] -> 16 x [write_driver] -> bl, blb             4 on rwl, rbl -> detector -> done
+   D[15:0] -> 16 x [write_driver] -> bl, blb             all on rwl, rbl -> detector -> done
    sense_amp -> 16 x [output_latch] -> isolation on VDD -> Q[15:0]
 ```
 
@@ -33,12 +33,20 @@ while CLK is low, and a mutual-exclusion element decides between that edge and S
 either gives a whole access or none. The access state `act` lives on VDD and is set once per edge.
 The control on VVDD closes the input latches, releases precharge and raises `wl_en`. The
 addressed word line and the replica word line rise through matched paths (a NAND gated by
-`wl_en` and the same NOR driver). Four replica cells, each the bitline half of a bitcell with its
-storage node tied low, discharge the replica bitline. When it crosses the detector threshold,
-`done` rises, `act` is reset, the word lines fall and precharge returns. On a read, `done` also
-raises `sae` through two gates, the sense amplifiers latch, and the output latches take their
-result while `sae` is high. A write pulls one bitline of each pair low during the same self-timed
-pulse, and Q does not change.
+`wl_en` and the same NOR driver). All sixteen replica cells, each the bitline half of a bitcell
+with its storage node tied low, discharge the replica bitline, and a skewed inverter raises
+`done` when it falls through about 0.53 to 0.68 of the supply.
+
+`done` sets a latch in the gated control (`finish`), which ends `wl_en` at once and is cleared
+only when `act` falls. The latch, not `done`, holds the word line off, so the replica bitline's
+recovery after precharge cannot open it a second time. On a read, `done` raises `sae` through two
+gates (a NAND with the read flag, gated by READY and `act`, and one strong NAND), the sense
+amplifiers latch, and the output latches take their result while `sae` is high. Precharge returns
+only once the replica word line, which ends with the farthest row, is sensed low, and only then is
+the access reported finished to `act`. `act` clears, which drops `sae` after the output latches
+have captured. A write has its own, longer pulse: the latch is set by a write timer after `done`,
+the write drivers hold their bitlines until the word lines are low, and precharge follows them.
+Q does not change on a write.
 
 SLEEP high is granted once no access is active and done has fallen, whatever CLK does: an edge
 claims the mutual exclusion only while it is armed, and it is disarmed as soon as its access
