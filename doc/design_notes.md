@@ -125,6 +125,66 @@ The drawn column brings its own bitlines and word line segments, so their estima
 
 The access-gate loads of the cells that are not simulated (the lumped devices on the word lines of murrep_critical and of the read bench) are devices, not wire estimates, and stay as they were. The split terms before and after are in doc/runs/split_terms.txt.
 
+## Self-timing loop, second stage
+
+The first landing's loop ended the word line only after the always-on access state was reset, so
+the word line stayed on 0.4 to 1 ns after sae, precharge returned while the row was open and the
+split came from gate delay. These notes cover its rework. Each figure is from
+`signoff sim signoff/murrep.toml read --corner C --samples 0` on the tree of that step, with the
+loop's edges taken from a copy of the run's deck.
+
+**Precharge pulled against the open row on every read.** The read bench's new clearance figure
+(precharge off to word line on, word line off to precharge on, at a tenth of the supply) was
+-486 ps at tt and -735 ps at ss_cold on the first landing's netlists. The control now has a
+latch, set by done and cleared only when act falls, that ends wl_en, and precharge waits for the
+replica word line to be sensed low.
+
+**Precharge then came back only with act.** The first sense of the replica word line was a 0.15 um
+PMOS with a 0.5 um gate against a 0.6 um NMOS. It tripped low but took 0.4 ns to rise, and the
+series PMOS of the precharge gate were 0.9 um, so precharge returned 0.7 ns after the word line
+fell, together with act. The sense is now 0.45 um against 2.0 um (trip 0.38 to 0.47 of the
+supply, near the access devices' threshold) and the series pull-up 1.8 um, which brings act's
+fall from 775 to 520 ps after the replica word line's at tt.
+
+**The split at sae stayed far above the 150 to 300 mV aimed for at tt.** Attempts, all at tt on
+nominal devices:
+
+| Step | Replica cells on rwl | Detector to sae | Split at detector (mV) | Split at sae (mV) |
+|---|---|---|---|---|
+| first landing | 4 | 0.6/0.4 um inverter, two gates | 346 | 820 |
+| 1 | 4 | skewed inverter (2.0 um PMOS), OAI latch and NOR with 12 um series PMOS | 309 | 734 |
+| 2 | 4 | NAND of done and the read flag, NAND with one 16 um PMOS | 351 | 628 |
+| 3 | 16 | as step 2 | 164 | 427 |
+| 4 | 16 | 4.0 um detector PMOS, 6 um NAND, 24 um sae PMOS | 145 | 385 |
+| 5 | 16 | 6.0 um, 9 um and 36 um | 151 | 387 |
+
+With all sixteen cells on the replica word line, the replica bitline reaches the detector's trip
+about 45 ps after the word line's half swing, and the three stages after it take about 40 to 50 ps
+each at tt whatever their width, because each is loaded mostly by the next. The real bitline
+slews about 2.3 mV/ps by then, so about 125 ps of gates leave 300 to 400 mV. The best figure is
+step 4, kept, with 300 mV at sf_cold and 338 mV at ss_cold. A lower split needs fewer stages
+between the replica and sae (a detector that is itself the sae driver would load the replica
+bitline with tens of um of gate) or a reference for the detector, and the macro's margin does not
+call for either: the worst of 40 samples at ss_cold (seed 4242) was 280 mV against the 60 mV limit.
+
+**The word line fell slower than it rose.** Its driver had 0.8 um pull-downs against an 8.0 and
+5.5 um PMOS stack, and the NAND3 above it a 1.2 um PMOS. The pull-downs are now 2.0 um and the
+NAND3 PMOS 4.8 um, so wl15 falls 150 ps after wl_en at tt and rises 207 ps after it. The larger
+NAND3 gates load wl_en, which made the rise 30 ps slower, and cost about 0.1 pJ an access.
+
+**The read path spends more energy an access than before.** The read bench's supply energy for
+one read (one real column, the other fifteen as their gate loads) rose from 1.04 to 1.53 pJ at tt.
+About 0.1 pJ is the decoder above and 0.1 pJ the stronger detector, NAND and sae stage, measured by
+putting the old sizes back in a copy of the deck; the rest is spread over the gated periphery. The
+bench holds one real bitline pair, so the swing saved on sixteen bitlines shows only in the macro's
+supply current.
+
+**The read bench stalled on vdd.** With the 2 ohm source alone, vdd carried only junctions and gates
+and a time constant of about a picosecond, so a sense edge's current step could stall the step
+control (1 of 40 samples at ss_cold with seed 4242 on the first landing). A supply that a real
+macro sees has the domain's decoupling beside it: the bench now adds 20 pF as a plain kit
+capacitor, because the MIM model's 55 mOhm series resistance stalled the macro benches before.
+
 ## Model
 
 Each note below was found by comparing the model bench's split with the read bench at tt (`signoff sim signoff/murrep.toml model --corner tt`, the read bench's waveforms written out from a copy of its deck).
