@@ -37,11 +37,14 @@ xlatch_we we hold hold_n we_l rd_n vvdd vdd vss input_latch
 xrd_p rd we_l vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xrd_n rd we_l vss vss sg13_lv_nmos w=0.60u l=0.13u
 
-* write timer, done delayed by two long-gate inverters
-* The write's word line stays on this much longer than a read's, for the cell to
-* flip against its pull-up at sf_cold.
-xwt1_p write_late_n done vvdd vdd sg13_lv_pmos w=0.30u l=0.50u
-xwt1_n write_late_n done vss vss sg13_lv_nmos w=0.15u l=0.50u
+* write timer, done delayed by two small inverters
+* At sf_cold done rises about 65 ps before the far cell has flipped, and a cell at
+* 6 sigma of the write's worst direction flips 60 ps later still. The timer's 80 ps
+* and the latch raise finish about 140 ps after that cell's flip, and the word line
+* falls about 290 ps after finish. The first stage's NMOS edge slows with the access
+* devices at ss and sf.
+xwt1_p write_late_n done vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xwt1_n write_late_n done vss vss sg13_lv_nmos w=0.15u l=0.13u
 xwt2_p write_late write_late_n vvdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xwt2_n write_late write_late_n vss vss sg13_lv_nmos w=0.40u l=0.13u
 
@@ -51,8 +54,11 @@ xwt2_n write_late write_late_n vss vss sg13_lv_nmos w=0.40u l=0.13u
 * falls again, and holds sae. done sits next to the output, act below.
 xfin_nd finish_n done fin_s1 vss sg13_lv_nmos w=1.50u l=0.13u
 xfin_nr fin_s1 rd fin_s0 vss sg13_lv_nmos w=1.50u l=0.13u
-xfin_nl finish_n write_late fin_s2 vss sg13_lv_nmos w=0.60u l=0.13u
-xfin_nw fin_s2 we_l fin_s0 vss sg13_lv_nmos w=0.60u l=0.13u
+* The write branch is as wide as the read branch, so the delay stays in the timer.
+* we_l sits next to the output, so a read sees one idle drain there, not the
+* write_late device switching on (4 ps of read word line against 12 ps at ss_cold).
+xfin_nw finish_n we_l fin_s2 vss sg13_lv_nmos w=1.50u l=0.13u
+xfin_nl fin_s2 write_late fin_s0 vss sg13_lv_nmos w=1.50u l=0.13u
 xfin_nf finish_n finish fin_s0 vss sg13_lv_nmos w=0.60u l=0.13u
 xfin_na fin_s0 act vss vss sg13_lv_nmos w=2.00u l=0.13u
 xfin_pa finish_n act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
