@@ -1,11 +1,44 @@
 * sleep control, clock gating and access state on the always-on supply
+
+* gates used more than once
+
+.subckt sleep_inverter in out vdd vss pw=0.45u nw=0.30u pl=0.13u nl=0.13u
+xp out in vdd vdd sg13_lv_pmos w={pw} l={pl}
+xn out in vss vss sg13_lv_nmos w={nw} l={nl}
+.ends sleep_inverter
+
+* out = not (a or b), a next to the output on both sides
+.subckt sleep_nor2 a b out vdd vss pw=0.90u nw=0.30u
+xpb pb b vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xpa out a pb vdd sg13_lv_pmos w={pw} l=0.13u
+xna out a vss vss sg13_lv_nmos w={nw} l=0.13u
+xnb out b vss vss sg13_lv_nmos w={nw} l=0.13u
+.ends sleep_nor2
+
+* out = not (a and b), a next to the output on both sides
+.subckt sleep_nand2 a b out vdd vss pw=0.45u nw=0.60u
+xpa out a vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xna out a nb vss sg13_lv_nmos w={nw} l=0.13u
+xnb nb b vss vss sg13_lv_nmos w={nw} l=0.13u
+.ends sleep_nand2
+
+* out = not (a and b and c), a next to the output; c's pull-down has a width and length of its own
+.subckt sleep_nand3 a b c out vdd vss pw=0.45u nw=0.60u ncw=0.60u ncl=0.13u
+xpa out a vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xpb out b vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xpc out c vdd vdd sg13_lv_pmos w={pw} l=0.13u
+xna out a nb vss sg13_lv_nmos w={nw} l=0.13u
+xnb nb b nc vss sg13_lv_nmos w={nw} l=0.13u
+xnc nc c vss vss sg13_lv_nmos w={ncw} l={ncl}
+.ends sleep_nand3
+
 .subckt sleep_control clk ce sleep done vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd vss
 
 * clock gating latch, transparent while clk is low
 * Neither READY nor the grant can change en while clk is high, so an access is never cut short.
 * A clock edge less than about 0.2 ns after READY is ignored rather than half taken.
-xclkinv_p clk_n clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xclkinv_n clk_n clk vss vss sg13_lv_nmos w=0.30u l=0.13u
+xclkinv clk clk_n vdd vss sleep_inverter pw=0.45u nw=0.30u
 xcer_p1 cer_n ce vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_p2 cer_n ready vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xcer_n1 cer_n ce cer_s1 vss sg13_lv_nmos w=0.40u l=0.13u
@@ -15,8 +48,7 @@ xen_ip1 en_ip cer_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xen_ip2 en clk en_ip vdd sg13_lv_pmos w=0.90u l=0.13u
 xen_in2 en clk_n en_in vss sg13_lv_nmos w=0.60u l=0.13u
 xen_in1 en_in cer_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-xeninv_p en_n en vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xeninv_n en_n en vss vss sg13_lv_nmos w=0.30u l=0.13u
+xeninv en en_n vdd vss sleep_inverter pw=0.45u nw=0.30u
 xen_fp1 en_fp en_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xen_fp2 en clk_n en_fp vdd sg13_lv_pmos w=0.15u l=0.13u
 xen_fn2 en clk en_fn vss sg13_lv_nmos w=0.15u l=0.13u
@@ -30,8 +62,7 @@ xracc_p3 racc_n armed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xracc_n1 racc_n clk racc_s1 vss sg13_lv_nmos w=0.60u l=0.13u
 xracc_n2 racc_s1 en racc_s2 vss sg13_lv_nmos w=0.60u l=0.13u
 xracc_n3 racc_s2 armed vss vss sg13_lv_nmos w=0.60u l=0.13u
-xraccinv_p racc racc_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xraccinv_n racc racc_n vss vss sg13_lv_nmos w=0.30u l=0.13u
+xraccinv racc_n racc vdd vss sleep_inverter pw=0.45u nw=0.30u
 
 * mutual exclusion of access start and sleep grant
 * The filter outputs stay low while the cross-coupled pair is metastable, so an
@@ -83,32 +114,30 @@ xactqn_p3 act_qn act_q vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xactqn_n1 act_qn act_r_n actqn_s1 vss sg13_lv_nmos w=0.40u l=0.13u
 xactqn_n2 actqn_s1 ready actqn_s2 vss sg13_lv_nmos w=0.40u l=0.13u
 xactqn_n3 actqn_s2 act_q vss vss sg13_lv_nmos w=0.40u l=0.13u
-xactb1_p act_b act_q vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xactb1_n act_b act_q vss vss sg13_lv_nmos w=0.40u l=0.13u
+xactb1 act_q act_b vdd vss sleep_inverter pw=0.60u nw=0.40u
 * act drives the control's act inverter and write-enable NAND on the gated rail
-xactb2_p act act_b vdd vdd sg13_lv_pmos w=1.80u l=0.13u
-xactb2_n act act_b vss vss sg13_lv_nmos w=1.20u l=0.13u
+xactb2 act_b act vdd vss sleep_inverter pw=1.80u nw=1.20u
 
 * sleep grant, held until vvdd is down even if SLEEP falls
+* The release, SLEEP low through grant_r to grant, starts the wake, so its pull-up
+* and grant's pull-down are wide.
 * The grant also waits for done to fall, by when the output latches have taken a
 * read's data, so Q shows that data before it is forced low.
-xdonei_p done_i act_r_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xdonei_n done_i act_r_n vss vss sg13_lv_nmos w=0.30u l=0.13u
-xgsinv_p g_sleep_n g_sleep vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xgsinv_n g_sleep_n g_sleep vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdonei act_r_n done_i vdd vss sleep_inverter pw=0.45u nw=0.30u
+xgsinv g_sleep g_sleep_n vdd vss sleep_inverter pw=0.45u nw=0.30u
 xgset_p1 gset_s1 g_sleep_n vdd vdd sg13_lv_pmos w=1.35u l=0.13u
 xgset_p2 gset_s2 act_q gset_s1 vdd sg13_lv_pmos w=1.35u l=0.13u
 xgset_p3 grant_s done_i gset_s2 vdd sg13_lv_pmos w=1.35u l=0.13u
 xgset_n1 grant_s g_sleep_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgset_n2 grant_s act_q vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgset_n3 grant_s done_i vss vss sg13_lv_nmos w=0.30u l=0.13u
-xgrst_p1 grst_s1 sleep vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xgrst_p2 grant_r vvdd_up grst_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
+xgrst_p1 grst_s1 sleep vdd vdd sg13_lv_pmos w=1.80u l=0.13u
+xgrst_p2 grant_r vvdd_up grst_s1 vdd sg13_lv_pmos w=1.80u l=0.13u
 xgrst_n1 grant_r sleep vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgrst_n2 grant_r vvdd_up vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgrq_p1 grq_s1 grant_r vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xgrq_p2 grant grant_n grq_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xgrq_n1 grant grant_r vss vss sg13_lv_nmos w=0.30u l=0.13u
+xgrq_n1 grant grant_r vss vss sg13_lv_nmos w=1.20u l=0.13u
 xgrq_n2 grant grant_n vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgrqn_p1 grqn_s1 grant_s vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xgrqn_p2 grant_n grant grqn_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
@@ -116,86 +145,65 @@ xgrqn_n1 grant_n grant_s vss vss sg13_lv_nmos w=0.30u l=0.13u
 xgrqn_n2 grant_n grant vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * rail sensors
-* Each sensor sees 0 V in sleep, so it draws nothing there. vvdd_lo trips near
-* 0.35 V, vvdd_low and rbl_low trip high, near 0.75 of vdd. The four inverters
-* after rbl_low give the rest of the bitline restore time, which tracks the same corner.
-* long weak PMOS against a strong NMOS puts the trip near 0.35 V
-xvlo_p vvdd_lo vvdd vdd vdd sg13_lv_pmos w=0.15u l=0.50u
-xvlo_n vvdd_lo vvdd vss vss sg13_lv_nmos w=0.60u l=0.13u
-xvup_p vvdd_up vvdd_lo vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xvup_n vvdd_up vvdd_lo vss vss sg13_lv_nmos w=0.30u l=0.13u
-* strong PMOS against a long weak NMOS puts the trip near 0.75 of vdd
-xvhi_p vvdd_low vvdd vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xvhi_n vvdd_low vvdd vss vss sg13_lv_nmos w=0.15u l=0.50u
-xvok_p vvdd_ok vvdd_low vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xvok_n vvdd_ok vvdd_low vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrhi_p rbl_low rbl vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xrhi_n rbl_low rbl vss vss sg13_lv_nmos w=0.15u l=0.50u
-xrd1_p rbl_d1 rbl_low vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrd1_n rbl_d1 rbl_low vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrd2_p rbl_d2 rbl_d1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrd2_n rbl_d2 rbl_d1 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrd3_p rbl_d3 rbl_d2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrd3_n rbl_d3 rbl_d2 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrd4_p rbl_d4 rbl_d3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrd4_n rbl_d4 rbl_d3 vss vss sg13_lv_nmos w=0.30u l=0.13u
+* Each sees 0 V in sleep and draws nothing there. vvdd_up rises near 0.4 of vdd and
+* releases the grant. rbl_ok rises once precharge has brought the replica bitline,
+* the slowest line on the rail, to about 0.6 of vdd.
+* long weak PMOS against a strong NMOS puts the trip low
+xvlo vvdd vvdd_lo vdd vss sleep_inverter pw=0.15u nw=0.60u pl=0.50u
+xvup vvdd_lo vvdd_up vdd vss sleep_inverter
+* The replica bitline's sensor keeps the input load that the read timing was tuned
+* with. Its long NMOS pulls rbl_low down slowly, so the next inverter trips high and
+* rbl_low only has to fall a third of the way.
+xrhi rbl rbl_low vdd vss sleep_inverter pw=1.20u nw=0.15u nl=0.50u
+xrok rbl_low rbl_ok vdd vss sleep_inverter pw=0.90u nw=0.15u
 
-* READY, set once vvdd and the replica bitline are restored, cleared by the grant
-xrdyr_p1 ready_r grant_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrdyr_p2 ready_r vvdd_ok vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xrdyr_n1 ready_r grant_n rdyr_s1 vss sg13_lv_nmos w=0.40u l=0.13u
-xrdyr_n2 rdyr_s1 vvdd_ok vss vss sg13_lv_nmos w=0.40u l=0.13u
-xrdys_p1 rdys_s1 grant vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdys_p2 rdys_s2 vvdd_low rdys_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdys_p3 ready_s rbl_d4 rdys_s2 vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdys_n1 ready_s grant vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdys_n2 ready_s vvdd_low vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdys_n3 ready_s rbl_d4 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdyq_p1 rdyq_s1 ready_r vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdyq_p2 ready_q ready_qn rdyq_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdyq_n1 ready_q ready_r vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdyq_n2 ready_q ready_qn vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdyqn_p1 rdyqn_s1 ready_s vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdyqn_p2 ready_qn ready_q rdyqn_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xrdyqn_n1 ready_qn ready_s vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdyqn_n2 ready_qn ready_q vss vss sg13_lv_nmos w=0.30u l=0.13u
-xrdyb_p ready ready_qn vdd vdd sg13_lv_pmos w=1.80u l=0.13u
-xrdyb_n ready ready_qn vss vss sg13_lv_nmos w=1.20u l=0.13u
-xrstb_p rst ready vdd vdd sg13_lv_pmos w=1.80u l=0.13u
-xrstb_n rst ready vss vss sg13_lv_nmos w=1.20u l=0.13u
+* small stage and rail clamp, switched together
+* Both are two gates from grant, so at wake the clamp lets go as the small stage
+* turns on. At sleep entry the clamp waits for both header gates to be high.
+xgrant_b grant grant_b vdd vss sleep_inverter pw=2.40u nw=0.80u
+* drives the small stage's gate, about 0.16 pF
+xsmall grant_b small_n vdd vss sleep_inverter pw=3.60u nw=4.80u
+* The long narrow pull-down on big_n trips near 0.8 of vdd, so the clamp waits until
+* the large stage is off, not half on.
+xvcl grant small_n big_n vclamp_n vdd vss sleep_nand3 pw=0.90u nw=0.60u ncw=0.30u ncl=0.50u
+* clamp gate of 4 um
+xvclb vclamp_n vclamp vdd vss sleep_inverter pw=1.80u nw=1.20u
+
+* rail restored, set once the replica bitline is up, cleared by the grant
+* The replica bitline falls on every read, so the latch, not the sensor, holds the
+* large stage on and READY high.
+xrset rbl_ok grant_n ready_s_n vdd vss sleep_nand2 pw=0.45u nw=0.90u
+xrdyq ready_s_n ready_qn ready_q vdd vss sleep_nand2 pw=1.20u nw=0.60u
+xrdyqn ready_q grant_b ready_qn vdd vss sleep_nand2 pw=0.45u nw=0.60u
+
+* large stage, a tapered driver into its 540 um gate, about 2.5 pF
+* It waits for the restored rail, because at ff and -40 C the bitlines draw 7 mA
+* through precharge once vvdd is full, on top of the small stage's current. The
+* second stage is a NOR with small_n, and the last pull-down has a foot on small_n's
+* complement, so both of the devices that are off in sleep sit in stacks and leak little.
+xbig1 ready_q big_1 vdd vss sleep_inverter pw=0.90u nw=1.20u
+xbig2 big_1 small_n big_2 vdd vss sleep_nor2 pw=9.00u nw=1.50u
+xfoot small_n foot vdd vss sleep_inverter pw=0.60u nw=0.30u
+* The stack of two 16 um pulls 2.5 pF down in about 0.4 ns at ss_cold. A faster
+* fall (24 um) took the supply to 10.6 mA at ff, 1.32 V and -40 C, as the bitlines'
+* precharge current jumps with vvdd. The 12 um pull-up turns the stage off in about
+* 0.3 ns at sleep entry.
+xbig_p big_n big_2 vdd vdd sg13_lv_pmos w=12.0u l=0.13u
+xbig_n big_n big_2 big_s vss sg13_lv_nmos w=16.0u l=0.13u
+xbig_f big_s foot vss vss sg13_lv_nmos w=16.0u l=0.13u
+
+* READY once the rail is restored and the large stage's gate is below about 0.45 of vdd
+xbon big_n big_on vdd vss sleep_inverter pw=0.60u nw=1.20u
+xrdyn big_on ready_q ready_n vdd vss sleep_nand2 pw=0.90u nw=1.20u
+* drives the isolation, clamp and reset buffers and the gates that take READY, about 20 um
+xrdyb ready_n ready vdd vss sleep_inverter pw=3.60u nw=2.40u
+xrstb ready rst vdd vss sleep_inverter pw=1.80u nw=1.20u
 
 * isolation and word line clamps, released only with READY
 * Released at the grant, the isolation would pass the collapsed data_n of the
 * output latches to q while vvdd is still coming up.
 * drives sixteen isolation NOR gates, about 38 um
-xisob_p iso ready vdd vdd sg13_lv_pmos w=3.60u l=0.13u
-xisob_n iso ready vss vss sg13_lv_nmos w=2.40u l=0.13u
+xisob ready iso vdd vss sleep_inverter pw=3.60u nw=2.40u
 * seventeen clamp gates of 0.3 um
-xclb_p clamp ready vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xclb_n clamp ready vss vss sg13_lv_nmos w=0.60u l=0.13u
-
-* header and rail clamp, break before make
-* The clamp turns on only once both header gates are high, and the small header
-* only once the clamp is off. The large stage waits for vvdd_ok, by when vvdd
-* is above 95%, so its turn-on adds no inrush.
-xvcl_p1 vclamp_n grant vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xvcl_p2 vclamp_n small_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xvcl_p3 vclamp_n big_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xvcl_n1 vclamp_n grant vcl_s1 vss sg13_lv_nmos w=0.40u l=0.13u
-xvcl_n2 vcl_s1 small_n vcl_s2 vss sg13_lv_nmos w=0.40u l=0.13u
-xvcl_n3 vcl_s2 big_n vss vss sg13_lv_nmos w=0.40u l=0.13u
-* clamp gate of 4 um
-xvclb_p vclamp vclamp_n vdd vdd sg13_lv_pmos w=1.80u l=0.13u
-xvclb_n vclamp vclamp_n vss vss sg13_lv_nmos w=1.20u l=0.13u
-xhsm_p1 small_n grant_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xhsm_p2 small_n vclamp_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
-xhsm_n1 small_n grant_n hsm_s1 vss sg13_lv_nmos w=0.60u l=0.13u
-xhsm_n2 hsm_s1 vclamp_n vss vss sg13_lv_nmos w=0.60u l=0.13u
-* 3.6 um series NMOS bring the 540 um stage on within 4 to 6 ns (header bench)
-xhbg_p1 big_n grant_n vdd vdd sg13_lv_pmos w=3.00u l=0.13u
-xhbg_p2 big_n vclamp_n vdd vdd sg13_lv_pmos w=3.00u l=0.13u
-xhbg_p3 big_n vvdd_ok vdd vdd sg13_lv_pmos w=3.00u l=0.13u
-xhbg_n1 big_n grant_n hbg_s1 vss sg13_lv_nmos w=3.60u l=0.13u
-xhbg_n2 hbg_s1 vclamp_n hbg_s2 vss sg13_lv_nmos w=3.60u l=0.13u
-xhbg_n3 hbg_s2 vvdd_ok vss vss sg13_lv_nmos w=3.60u l=0.13u
+xclb ready clamp vdd vss sleep_inverter pw=0.90u nw=0.60u
 .ends sleep_control

@@ -181,56 +181,90 @@ def long_sleep_floating(top):
     return nodes
 
 
+# the wake budget at ss_cold, each step from the one before (doc/design_notes.md, wake)
+WAKE_BUDGET_NS = {"small": 0.4, "ready": 1.2, "edge": 0.5, "read": 2.2}
+
+# READY through the delay line and the kit OR gate reaches CLK about 0.5 ns after READY at ff and
+# 0.6 ns at ss_cold (0.06 and 0.16 ns in the OR gate), the first edge that the user's rule allows.
+RULE_LINE_NS = 0.44
+
+# The sparse solver spent about 250 of the 370 CPU seconds of the wake run at ss_cold on the operating
+# point of the whole macro asleep, with gmin stepping. KLU finds the same point in about 60 s.
+SOLVER = ["* KLU in place of the sparse solver, for the operating point of the whole macro asleep", ".option klu"]
+
+
+def clock_by_rule(lines):
+    """Drive clk from READY delayed by the user's rule, so that the first edge after wake comes as early as it may."""
+    lines = [line for line in lines if not line.startswith(("xdrv_clk ", "xdrv_wake_window "))]
+    return lines + ["* the first clock edge after READY: READY through an ideal delay line, gated by the wake window,",
+                    "* into the kit OR gate that also drives the timed clock",
+                    "eready_copy ready_copy 0 ready 0 2", "rready_source ready_copy ready_line 50",
+                    f"tready_delay ready_line 0 ready_late 0 z0=50 td={RULE_LINE_NS:g}n", "rready_load ready_late 0 50",
+                    "bready_edge ready_edge 0 v=v(ready_late)*v(wake_window_src)/{vdd}",
+                    "xclock_merge clk ready_edge clk_src vdd_io 0 sg13g2_or2_1", ""]
+
+
 def wake_bench():
     """Wake from a long sleep and read word 15, write it with SLEEP 0.3 ns after its edge and CLK held high, wake again, read it back."""
     top, word = "murrep", ROWS - 1
     stored = {row: checkerboard(row) for row in range(ROWS)}
     written = inverse(stored[word])
-    write_edge, clock_fall, second_wake, check, stop = 14.0, 30.0, 32.0, 44.0, 45.0
+    sleep_fall, first_check, write_edge = 1.0, 8.0, 9.5
+    clock_fall = write_edge + VVDD_LOW_LIMIT_NS + 5.5
+    second_wake = clock_fall + 2
+    check = second_wake + 8
+    stop = check + 0.5
     waves = Waves(INPUTS + ["wake_window"], high=("sleep",))
     waves.set("ce", 0.5, 1)
     for b in range(4):
         waves.set(f"a{b}", 0.5, 1)
     waves.set("wake_window", 0.5, 1)
-    waves.set("sleep", 1.0, 0)
-    waves.set("wake_window", 12.0, 0)
-    waves.set("we", 12.5, 1)
+    waves.set("wake_window", first_check, 0)
+    waves.set("we", write_edge - 1, 1)
     for c in range(COLUMNS):
-        waves.set(f"d{c}", 12.5, written[c])
+        waves.set(f"d{c}", write_edge - 1, written[c])
     waves.set("clk", write_edge, 1)
     waves.set("clk", clock_fall, 0)
     waves.set("we", clock_fall + 1, 0)
     waves.set("wake_window", clock_fall + 1, 1)
-    lines = clock_after_ready(common("sleep and wake of the whole murrep", top, waves))
+    lines = clock_by_rule(common("sleep and wake of the whole murrep", top, waves))
     lines = [line for line in lines if not line.startswith("vsleep_src ")]
-    edges = [(1.0, 0), (f"{write_edge:g}+sleep_offset", 1), (second_wake, 0)]
+    edges = [(sleep_fall, 0), (f"{write_edge:g}+sleep_offset", 1), (second_wake, 0)]
     lines += ["* SLEEP rises sleep_offset after the write's edge", timed_pwl("sleep", edges, start_high=True),
               ".param sleep_offset=0.3", ".csparam sleep_offset={sleep_offset}", ""]
     lines += ["* asleep for long, every cell holding its checkerboard"]
-    lines += asleep_state(top, stored, long_sleep_floating(top)) + [""]
+    lines += asleep_state(top, stored, long_sleep_floating(top)) + [""] + SOLVER + [""]
     expected = dict(stored)
     expected[word] = written
-    lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) v(xdut.xsleep.grant) " + " ".join(f"v(q{c})" for c in range(COLUMNS))]
+    lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) v(xdut.small_n) v(xdut.sae) v(xdut.xsleep.grant) "
+              + " ".join(f"v(q{c})" for c in range(COLUMNS))]
     lines += [".save " + " ".join(f"v({storage_node(top, r, c)})" for r in range(ROWS) for c in range(COLUMNS))]
     # With the 0.5 ns step of the other benches the step control stalled on vdd during the wake at
     # ss_cold, so this bench holds its step to 0.1 ns.
     lines += [f".tran 0.5n {stop:g}n 0 0.1n", ""] + control_start() + ["let tenth = supply_level / 10"]
-    lines += ["meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_ready when v(ready)=$&half rise=1",
-              "let supply_current = -i(vsupply)", "meas tran inrush_peak max supply_current from=1n to=12n",
-              "meas tran array_low min v(vdd) from=1n to=12n", ""]
-    lines += ["* the read on the first edge after READY"]
+    lines += ["", "* the steps of the wake: the small stage's gate, READY, the first edge and the read",
+              "meas tran t_sleep_low when v(sleep)=$&half fall=1", "meas tran t_small_on when v(xdut.small_n)=$&half fall=1",
+              "meas tran t_ready when v(ready)=$&half rise=1", "meas tran t_edge when v(clk)=$&half rise=1"]
     first, terms = [], []
     for c in range(COLUMNS):
         if stored[word][c]:
             lines.append(f"meas tran t_q{c} when v(q{c})=$&half rise=1 from=1n")
             first.append(f"t_q{c}")
-        lines.append(f"meas tran q{c}_first find v(q{c}) at=11.5n")
+        lines.append(f"meas tran q{c}_first find v(q{c}) at={first_check - 0.5:g}n")
         terms.append(level_error(f"q{c}_first", stored[word][c]))
     lines += last_edge("t_last", first)
+    lines += ["", "* inrush up to the first edge, the rails and the header's drop in the first access, sae on the ramp",
+              "let supply_current = -i(vsupply)", "let header_drop = v(vdd) - v(xdut.vvdd)",
+              "meas tran inrush_peak max supply_current from=$&t_sleep_low to=$&t_edge",
+              f"meas tran supply_peak max supply_current from=$&t_sleep_low to={first_check:g}n",
+              f"meas tran array_low min v(vdd) from=$&t_sleep_low to={first_check:g}n",
+              f"meas tran vvdd_access_low min v(xdut.vvdd) from=$&t_edge to={first_check:g}n",
+              f"meas tran drop_access max header_drop from=$&t_edge to={first_check:g}n",
+              "meas tran sae_ramp max v(xdut.sae) from=$&t_sleep_low to=$&t_ready"]
     lines += ["", "* the write with CLK held high: grant and vvdd low before CLK falls",
               "meas tran t_write_edge when v(clk)=$&half rise=2", "meas tran t_clock_fall when v(clk)=$&half fall=2",
-              "meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1 from=13n",
-              "meas tran t_vvdd_low when v(xdut.vvdd)=$&tenth fall=1 from=13n", ""]
+              f"meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1 from={write_edge - 1:g}n",
+              f"meas tran t_vvdd_low when v(xdut.vvdd)=$&tenth fall=1 from={write_edge - 1:g}n", ""]
     lines += ["* the read after the second wake, and all 256 storage nodes"]
     word_terms = []
     for c in range(COLUMNS):
@@ -250,9 +284,15 @@ def wake_bench():
     lines += sums("written_errors", [level_error(f"q{c}_end", written[c]) for c in range(COLUMNS)])
     lines += ["let winner = written_errors lt kept_errors"]
     lines += ["let t_wake_ns = (t_last - t_sleep_low) * 1e9", "let t_ready_ns = (t_ready - t_sleep_low) * 1e9",
-              "let inrush_ma = inrush_peak * 1e3", "let array_low_v = array_low",
-              "print t_wake_ns t_ready_ns bit_errors bits_checked inrush_ma array_low_v",
-              "print clock_high_errors winner t_grant_ns t_vvdd_low_ns", ".endc", ".end"]
+              "let step_small_ns = (t_small_on - t_sleep_low) * 1e9", "let step_ready_ns = (t_ready - t_small_on) * 1e9",
+              "let step_edge_ns = (t_edge - t_ready) * 1e9", "let step_read_ns = (t_last - t_edge) * 1e9"]
+    lines += [f"let budget_{name}_ns = {value:g}" for name, value in WAKE_BUDGET_NS.items()]
+    lines += ["let inrush_ma = inrush_peak * 1e3", "let supply_peak_ma = supply_peak * 1e3", "let array_low_v = array_low",
+              "let vvdd_access_low_v = vvdd_access_low", "let header_drop_pct = 100 * drop_access / supply_level",
+              "let sae_ramp_v = sae_ramp",
+              "print t_wake_ns t_ready_ns bit_errors bits_checked clock_high_errors winner t_grant_ns t_vvdd_low_ns",
+              "print step_small_ns budget_small_ns step_ready_ns budget_ready_ns step_edge_ns budget_edge_ns step_read_ns budget_read_ns",
+              "print inrush_ma supply_peak_ma array_low_v vvdd_access_low_v header_drop_pct sae_ramp_v", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -271,9 +311,83 @@ def asleep_supply_bench(title, fixture, stop, window_start, figures):
     return "\n".join(lines) + "\n"
 
 
+# Each block's supply pin of murrep gets its own ammeter in the sleep bench, and the header's three gates
+# too, because their leakage flows from the sleep control's drivers into the header.
+SPLIT_SUPPLIES = {"xcolumn": "vdd_array", "xheader ": "vdd_header", "xsleep ": "vdd_sleep", "xout": "vdd_output"}
+HEADER_GATES = ("small_n", "big_n", "vclamp")
+
+# The self-test's flip-flops, sg13g2_dfrbpq_1 in a synthesis of rtl/ with the kit's Liberty, sit on the
+# always-on supply. The kit has no fast Liberty above -40 C, so the Liberty figure is taken from the fast
+# 1.32 V, -40 C library (cell_leakage_power 1055.38 pW), and two of the kit's flip-flops, one holding 0
+# and one 1, are simulated at the bench's own corner beside it.
+SELF_TEST_FLOPS = 84
+FLOP_LIBERTY_PW = 1055.38
+FLOP_LIBERTY_V = 1.32
+
+
+def split_top():
+    """murrep as gen_tops.py types it, with each block's supply pin on a net of its own and the header's gates brought out."""
+    from gen_tops import murrep
+    lines = murrep()
+    ports = " ".join(sorted(set(SPLIT_SUPPLIES.values()))) + " vdd_gated " + " ".join(f"{gate}_drive {gate}" for gate in HEADER_GATES)
+    out = []
+    for line in lines:
+        if line.startswith(".subckt murrep "):
+            line = line.replace(".subckt murrep ", ".subckt murrep_split ") + " " + ports
+        elif line.startswith(".ends"):
+            line = ".ends murrep_split"
+        elif line.startswith("x") and " vdd vss " in line:
+            supply = next((net for prefix, net in SPLIT_SUPPLIES.items() if line.startswith(prefix)), "vdd_gated")
+            line = line.replace(" vdd vss ", f" {supply} vss ")
+            if line.startswith("xsleep "):
+                for gate in HEADER_GATES:
+                    line = line.replace(f" {gate} ", f" {gate}_drive ")
+        elif line.startswith("* generated"):
+            line = "* murrep from scripts/gen_tops.py with its blocks' supplies split, typed out by scripts/gen_benches.py"
+        out.append(line)
+    return out
+
+
 def sleep_bench():
-    """The whole macro asleep for long, its supply current averaged once the fast nodes have settled."""
-    return asleep_supply_bench("retention current of the whole murrep", [], 100, 50, ("i_retention_ua", "vvdd_sleep_mv"))
+    """The whole macro asleep for long, its supply current averaged once the fast nodes have settled, split by block."""
+    top, stop, window_start = "murrep", 100, 50
+    waves = Waves(INPUTS, high=("sleep",))
+    lines = common("retention current of the whole murrep, split by block", top, waves)
+    lines = [line for line in lines if not line.startswith(".include ../cells/murrep.sp")]
+    lines += split_top() + [""]
+    supplies = sorted(set(SPLIT_SUPPLIES.values())) + ["vdd_gated"]
+    pins = " ".join(supplies) + " " + " ".join(f"{gate}_drive {gate}" for gate in HEADER_GATES)
+    lines = [line.replace(" sleep ready vdd 0 murrep", f" sleep ready vdd 0 {pins} murrep_split") if line.startswith("xdut ") else line
+             for line in lines]
+    lines += ["* ammeters on the block supplies and on the header's gates"]
+    lines += [f"vi_{net[4:]} vdd {net} 0" for net in supplies]
+    lines += [f"vi_{gate} {gate}_drive {gate} 0" for gate in HEADER_GATES]
+    lines += ["", "* two of the self-test's flip-flops on a supply of their own, one holding 0 and one 1",
+              "vflops vdd_flops 0 {vdd}", "vflop_clock flop_clock 0 pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0)",
+              "xflop0 flop_q0 flop_clock 0 vdd_flops vdd_flops 0 sg13g2_dfrbpq_1",
+              "xflop1 flop_q1 flop_clock vdd_flops vdd_flops vdd_flops 0 sg13g2_dfrbpq_1", ""]
+    lines += ["* asleep for long, every cell holding its checkerboard"]
+    lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
+    lines += SOLVER + [""]
+    currents = [f"i(vi_{net[4:]})" for net in supplies] + [f"i(vi_{gate})" for gate in HEADER_GATES]
+    lines += [".save v(vdd) i(vsupply) v(xdut.vvdd) i(vflops) " + " ".join(currents), f".tran 1n {stop}n", "", ".control", "run", "rusage time"]
+    window = f"from={window_start}n to={stop}n"
+    lines += [f"meas tran supply_avg avg i(vsupply) {window}", f"meas tran vvdd_end find v(xdut.vvdd) at={stop}n"]
+    for net in supplies:
+        lines.append(f"meas tran {net[4:]}_avg avg i(vi_{net[4:]}) {window}")
+    lines += ["let gates = " + " + ".join(f"i(vi_{gate})" for gate in HEADER_GATES), f"meas tran gates_avg avg gates {window}",
+              f"meas tran flops_avg avg i(vflops) {window}"]
+    lines += ["let i_retention_ua = -supply_avg * 1e6", "let vvdd_sleep_mv = vvdd_end * 1e3",
+              "let i_array_na = array_avg * 1e9", "let i_header_na = (header_avg + gates_avg) * 1e9",
+              "let i_sleep_control_na = (sleep_avg - gates_avg) * 1e9", "let i_output_latches_na = output_avg * 1e9",
+              "let i_gated_bodies_na = gated_avg * 1e9",
+              f"let i_self_test_liberty_na = {SELF_TEST_FLOPS} * {FLOP_LIBERTY_PW:g}e-3 / {FLOP_LIBERTY_V:g}",
+              f"let i_self_test_corner_na = -flops_avg * 1e9 * {SELF_TEST_FLOPS} / 2",
+              "let i_with_self_test_ua = i_retention_ua + i_self_test_liberty_na * 1e-3",
+              "let i_with_self_test_corner_ua = i_retention_ua + i_self_test_corner_na * 1e-3",
+              "print i_retention_ua vvdd_sleep_mv i_array_na i_header_na i_sleep_control_na i_output_latches_na i_gated_bodies_na",
+              "print i_self_test_liberty_na i_with_self_test_ua i_self_test_corner_na i_with_self_test_corner_ua", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def vvdd_force_bench():
