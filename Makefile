@@ -56,7 +56,7 @@ flow:
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,sf_hot,fs_cold,ss_cold_passive_best,ff_hot_passive_worst
-CROSSING_RUNS := "blocks:snm write drv sense decoder header:" "read:read:--samples 0" "sleep_short:sleep_short:"
+CROSSING_RUNS := "blocks:snm write drv sense decoder:" "read:read:--samples 0" "sleep_short:sleep_short:"
 crossings: netlists layout
 	mkdir -p doc/crossings
 	@for run in $(CROSSING_RUNS); do \

@@ -95,6 +95,14 @@ xsae_pf sae fast_n vvdd vdd sg13_lv_pmos w=24.0u l=0.13u
 xsae_ph sae held_n vvdd vdd sg13_lv_pmos w=3.00u l=0.13u
 xsae_nf sae fast_n sae_s vss sg13_lv_nmos w=4.80u l=0.13u
 xsae_nh sae_s held_n vss vss sg13_lv_nmos w=4.80u l=0.13u
+* sae held low until READY
+* While vvdd ramps the NANDs above lag the rail and the wide PMOS lets sae follow it
+* to about 0.3 V. ready_n is made on the always-on supply, so it is high from the
+* start of a wake; it costs one small inverter's leakage in sleep.
+xrdyn_p ready_n ready vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xrdyn_n ready_n ready vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsae_nr sae ready_n vss vss sg13_lv_nmos w=1.20u l=0.13u
+
 * output latches open only after sae has reached the amplifiers
 xsaen_p sae_n sae vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
 xsaen_n sae_n sae vss vss sg13_lv_nmos w=1.80u l=0.13u

@@ -5,27 +5,29 @@
 * The latch nodes start at vvdd with the bitlines and follow the split through
 * 0.3 um PMOS until sae turns them off; a wider pass would add its junction to the
 * latch nodes and slow the decision.
-xpass_bl latch sae bl vdd sg13_lv_pmos w=0.3u l=0.13u
-xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u
+xpass_bl latch sae bl vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
+xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
 
 * latch
-xnlatch latch latchb common vss sg13_lv_nmos w=1.6u l=0.25u
-xnlatchb latchb latch common vss sg13_lv_nmos w=1.6u l=0.25u
-xplatch latch latchb vvdd vdd sg13_lv_pmos w=0.5u l=0.15u
-xplatchb latchb latch vvdd vdd sg13_lv_pmos w=0.5u l=0.15u
+* Junctions as drawn: the NMOS pair is two fingers each, and latch carries both outer
+* drains of its pair (0.544 against 0.304 um2), an asymmetry of the drawn column.
+xnlatch latch latchb common vss sg13_lv_nmos w=1.6u l=0.25u ad=0.544p pd=4.56u as=0.304p ps=2.36u
+xnlatchb latchb latch common vss sg13_lv_nmos w=1.6u l=0.25u ad=0.304p pd=2.36u as=0.304p ps=2.36u
+xplatch latch latchb vvdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p pd=1.68u as=95f ps=0.88u
+xplatchb latchb latch vvdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p pd=1.68u as=95f ps=0.88u
 
 * tail
-xtail common sae vss vss sg13_lv_nmos w=1.5u l=0.13u
+xtail common sae vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p pd=3.68u as=0.51p ps=3.68u
 
 * output buffers
 * The winning latch node sags to about half the supply before the PMOS pair restores it.
 * The first inverter is skewed low and the second one sees only a small bump, so out and outb stay high.
-xbuffer_n buffer latch vss vss sg13_lv_nmos w=0.6u l=0.13u
-xbuffer_p buffer latch vvdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xbufferb_n bufferb latchb vss vss sg13_lv_nmos w=0.6u l=0.13u
-xbufferb_p bufferb latchb vvdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xout_n out buffer vss vss sg13_lv_nmos w=0.5u l=0.13u
-xout_p out buffer vvdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xoutb_n outb bufferb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xoutb_p outb bufferb vvdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbuffer_n buffer latch vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xbuffer_p buffer latch vvdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.272p ps=2.28u
+xbufferb_n bufferb latchb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xbufferb_p bufferb latchb vvdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p pd=2.28u as=0.272p ps=2.28u
+xout_n out buffer vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u
+xout_p out buffer vvdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
+xoutb_n outb bufferb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p pd=1.68u as=0.17p ps=1.68u
+xoutb_p outb bufferb vvdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
 .ends sense_amp

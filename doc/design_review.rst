@@ -101,9 +101,11 @@ here.
    * - R11
      - minor
      - A one-stage header gave 30 to 60 mA of inrush at ff_hot.
-     - Two-stage header, the large stage only after VVDD is sensed above about 0.75 of VDD.
-     - wake bench prints the peak supply current and the lowest array supply during wake at
-       every corner; header bench prints inrush and the VVDD 95% time.
+     - Two-stage header. The large stage first followed a VVDD sensor; since the wake rework it
+       is switched through a tapered driver once the replica bitline is restored (U7).
+     - wake bench prints the peak supply current, the header drop in the first access and each
+       wake step at every corner, and was run once at ff, 1.32 V, -40 C. The header bench that
+       copied the drivers was folded into the wake and sleep benches.
    * - R12
      - minor
      - Budget arithmetic of the supply and retention currents.
@@ -242,3 +244,118 @@ here.
        and the self-test's flow takes about 2 CPU minutes.
      - The CPU table and its sum in the README: the whole CI, faults included, took 121.8 CPU
        minutes (user and system time of every process).
+   * - U1
+     - serious
+     - Three columns side by side gave 206 DRC errors (M1.b at the cell edge in every row) and
+       mirrored columns 78 in the periphery, so no macro can be tiled from the drawn column.
+     - Taken by the drawing of the whole macro, which puts every shared pad on the pitch line.
+     - Not built yet: DRC of three abutted columns and of the whole macro come with that work.
+   * - U2
+     - serious
+     - The datasheet compared our cell with a half-cell box of the kit's cell; ours is 1.51 times
+       the kit's placement pitch, not 1.3.
+     - Taken by the drawing of the whole macro (pitch against pitch, one central supply track).
+     - Not built yet.
+   * - U3
+     - serious
+     - The documents said every layer keeps one direction, which the merged shapes do not.
+     - Taken by the drawing of the whole macro.
+     - Not built yet.
+   * - U4
+     - serious
+     - The word line stayed on about 1 ns after sae at ss_cold and precharge returned 0.5 ns
+       before the word line fell, pulling against an open cell.
+     - A latch in the gated control (``finish``), set by done, ends wl_en at once and holds it
+       off until act falls. The word-line driver's pull-downs are 2.0 um and the NAND3 PMOS
+       4.8 um, so the fall is faster than the rise. Precharge returns only once the replica
+       word line is sensed low.
+     - read bench: ``precharge_clearance`` (own row, every corner) and the word line's fall
+       after sae, printed at every corner; the planted fault ``precharge_from_wl_en`` is caught
+       by that row at every corner.
+   * - U5
+     - serious
+     - sae came 522 ps after the word line at ss_cold, and the split on nominal devices was 645
+       to 856 mV, set by gate delay.
+     - A skewed detector (4 um PMOS, trip 0.53 to 0.68 of the supply) drives two NAND stages to
+       sae, and all sixteen replica cells are on the replica word line. The nominal split at tt
+       came down from 820 to about 385 mV. The goal of 150 to 300 mV at tt was not reached: the
+       three stages after the replica take about 125 ps whatever their width
+       (doc/design_notes.md).
+     - split and read_correct rows at every corner with 30 samples; both split terms printed.
+   * - U6
+     - serious
+     - Writes lived on the read replica's slow pulse.
+     - A write timer after done (two inverters and a 1.5 um write branch of the latch, sized at
+       sf_cold with mismatch); the write drivers hold until the replica word line is low, then
+       precharge returns.
+     - write_pulse bench, own rows ``write_pulse`` (at least 100 ps from the far cell's flip to
+       the word line's fall) and ``write_release``, 30 samples at sf_cold and ss_cold.
+   * - U7
+     - serious
+     - Wake was one serial chain, 6.64 ns at ss_cold, READY came before the large header stage,
+       and sae half-fired to 0.51 V on the ramp.
+     - Clamp release and small stage (64 um) two gates after the grant; the large stage through
+       a tapered driver once the replica bitline is restored; READY from the large stage's gate
+       and the restore latch; sae held low by an always-on inverter of READY.
+     - wake bench at every corner, each step printed against its budget, inrush, the header drop
+       in the first access and sae on the ramp; one run at ff, 1.32 V, -40 C.
+   * - U8
+     - minor
+     - The retention current's split was not printed and the self-test's flip-flops were not
+       counted.
+     - The sleep bench prints the split by block and the self-test's 84 flip-flops, from the kit's
+       Liberty and from two kit flip-flops simulated at the corner.
+     - retention_current row at ff_hot, with the split printed.
+   * - U9
+     - serious
+     - The model sensed 21.5 ps early at tt, which is 12 to 16% once the split comes down.
+     - See the model's section of doc/design_notes.md.
+     - model_split at every corner, with the timing error printed in ps.
+   * - U10
+     - serious
+     - The failure curve below the corner's supply is not backed by samples at those supplies.
+     - Taken by the write-assist variant's model work.
+     - Not built yet (the variant stands in ``signoff/pending``).
+   * - U11
+     - serious
+     - The self-test never checks retention through sleep.
+     - Taken by later self-test work.
+     - Not built yet.
+   * - U12
+     - serious
+     - The datasheet cannot be integrated from (no timing diagram, windows, views).
+     - Taken by the drawing of the whole macro, with its views.
+     - Not built yet.
+   * - U13
+     - serious
+     - The read bench stalled on vdd in 1 of 40 samples at ss_cold with seeds CI does not use.
+     - vdd had only junctions and gates on a 2 ohm source, a picosecond time constant. The bench
+       now has 20 pF of decoupling beside the macro as a plain kit capacitor.
+     - read at ss_cold, 40 samples with seed 4242 and 40 with seed 9001 (doc/runs).
+   * - V1
+     - serious
+     - sae gated by act would be a 0.49 ns pulse, and a combinational wl_en from done would open
+       the word line a second time once precharge returns.
+     - The done latch in the gated control; sae falls only when act falls, and act clears only
+       after the access is reported finished.
+     - read bench, 30 samples at ss_cold and sf_cold: own rows ``sense_latch_margin`` (the output
+       latch settled before sae falls), ``word_line_single_pulse`` and ``word_line_pulse``
+       (exactly one pulse an access); sae width printed.
+   * - V2
+     - serious
+     - The negative-bitline boost assumes a fixed level that the flipping cells pull back.
+     - Taken by the write-assist variant.
+     - Not built yet (``write_assist`` in ``signoff/pending``).
+   * - V3
+     - serious
+     - The per-run CPU budgets already added up to 195 of the 200 CPU minutes.
+     - Budgets re-cut from the final CI run's measured CPU with one margin, each new run budgeted.
+     - The CPU table and its sum in the README.
+   * - V4
+     - serious
+     - READY waiting for a 2.5 pF stage pulled by three NMOS would make wake 7 to 9 ns, and a fast
+       driver would pass 10 mA.
+     - Tapered driver after the restored replica bitline, the small stage sized at ff, 1.32 V,
+       -40 C.
+     - wake bench at every corner and the ff, 1.32 V, -40 C run: peak supply current and each
+       step against its budget.

@@ -1,8 +1,10 @@
 // Port multiplexer in front of the macro. The self-test claims the macro at reset and on each
 // request and gives it back when its run is finished. The sequencer's grant falls at the claim,
 // but its inputs are passed for one more cycle, because an access launched at that edge was
-// decided while the grant was still high. Every macro input is registered on the falling edge
-// of clk, so it holds still from well before to well after the rising edge that samples it.
+// decided while the grant was still high. SLEEP is not among them: it is cut at the claim, so the
+// self-test never starts on a macro that is going to sleep. Every macro input is registered on
+// the falling edge of clk, so it holds still from well before to well after the rising edge that
+// samples it.
 module bist_mux (
     input  logic        clk,
     input  logic        rst_n,
@@ -63,7 +65,7 @@ module bist_mux (
             mem_we <= seq_we;
             mem_a <= seq_a;
             mem_d <= seq_d;
-            mem_sleep <= seq_sleep;
+            mem_sleep <= seq_sleep && !claim;
         end else begin
             mem_ce <= bist_ce;
             mem_we <= bist_we;

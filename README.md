@@ -204,7 +204,7 @@ these runs in CI.
 `scripts/gen_tops.py`, the macro benches by `scripts/gen_benches.py`, and the sleep and wake case
 benches by `scripts/gen_cases.py`. `scripts/gen_datasheet_decks.py` types the datasheet's decks
 (a stretched read bench and plot copies of snm and wake) into `build/datasheet/`. The other blocks in `cells/` and the benches `read`, `column`,
-`snm`, `write`, `drv`, `sense`, `decoder` and `header` have no generator and are edited directly.
+`snm`, `write`, `drv`, `sense` and `decoder` have no generator and are edited directly.
 
 ## Layout
 
@@ -364,7 +364,7 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 | model | the read path's blocks one by one, then the read bench on nominal devices | the block runs of the model (section Model), the fit, the prediction from 0.6 to 1.32 V and the transistor read beside it, every corner | model_split |
 | bist, bist_reset | the self-test's RTL with a behavioural macro, in Icarus | 62 runs with one injected fault each; the reset test | bist_bench, bist_reset |
 | bist_flow | the self-test through the stock OpenROAD flow | routing violations, setup and hold slack at slow and fast with a 5% derate | bist_route, bist_setup_slow, bist_hold_slow, bist_setup_fast, bist_hold_fast |
-| sense, decoder, header, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |
+| sense, decoder, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |
 | sleep_state, vvdd_force, ready_race | murrep, or murrep_critical | the 10 ms sleep that sets the long-sleep state, VVDD forced with the header off, the first edge moved around READY; `make sweeps` | none |
 
 Seconds of one run against each bench's CPU budget, from the final CI run (`.ci/run` on a clean

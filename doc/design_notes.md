@@ -179,6 +179,62 @@ putting the old sizes back in a copy of the deck; the rest is spread over the ga
 bench holds one real bitline pair, so the swing saved on sixteen bitlines shows only in the macro's
 supply current.
 
+**The write pulse was four to five times longer than the flip needed.** The first timer after done
+was an inverter with 0.5 um gates and a 0.6 um write branch of the latch, so done to finish took
+382 ps at sf_cold and 471 ps at ss_cold, and the word line stayed on 586 to 651 ps past the slowest
+flip of 30 samples at sf_cold (write_pulse bench). The timer's first stage is now at minimum length
+and the write branch 1.5 um, with we_l next to finish_n so that reads, which also see write_late
+rise, do not switch it. The slowest sample at sf_cold keeps 449 ps, and a cell shifted 6 sigma
+toward a slow write (each device's threshold moved by its weight, nominal devices otherwise)
+flips 62 ps later than nominal, well inside it. A write replica would add cells to the replica word
+line for no gain at 1.08 to 1.32 V, where the flip follows done within 37 to 65 ps at every corner.
+
+**The write_pulse bench first took 13.5 to 18.5 CPU s a run.** Its operating point needed gmin
+stepping for about 4 s, and the sleep control held a quarter of its devices while taking no part
+in a write. act now comes from a kit flip-flop set by the clock and cleared by finished, and the
+operating point skips its first iteration (`noopiter`), for 7 to 8 s a run.
+
+**The wake stayed above its 4 ns goal.** The first landing's chain took 6.64 ns at ss_cold, and
+6.53 ns with the new loop. The clamp release and the small stage are now two gates after the
+grant, the small stage is 64 um, and the large stage is switched through a tapered driver. Three
+attempts were recorded (wake bench, ss_cold, and ff at 1.32 V and -40 C for the inrush): the large
+stage from a VVDD sensor at about 0.58 of VDD (9.85 mA of inrush, because it dumped the bitlines'
+remaining charge), from the restored replica bitline with a 24 um pull-down (10.57 mA), and with
+a 16 um pull-down (7.07 mA, kept). The best wake is 5.15 ns at ss_cold. What limits it is the
+restore of 33 bitlines from about 40 mV through their 0.5 um precharge devices: VVDD itself is up
+within about 0.3 ns of the small stage, but READY comes 2.0 ns after it against a budget of
+1.2 ns, and the first read takes its 2.2 ns.
+
+**The rail sensors tripped lower than their comments said.** The "0.75 of VDD" sensors of the
+first landing trip at 0.50 to 0.62 of VDD in a DC sweep over the five corners, and each slow,
+skewed sensor added 0.3 to 0.4 ns at ss_cold. The VVDD sensor is gone, and the replica-bitline
+sensor has a high trip with a 0.9 um PMOS against a 0.15 um NMOS.
+
+**Long-channel NMOS leak more, not less, in this kit.** At ff_hot a 0.15/0.5 um NMOS leaks 5.5 nA
+against 0.53 nA for 0.3/0.13 um in the kit's models. Devices that
+are off in sleep now sit in stacks of two, which cut NMOS leakage about 4.7 times.
+
+**The sleep control leaks 177 nA at ff_hot against its 20 nA budget.** It was 106 nA before the
+wake rework. The small stage's 4.8 um pull-down and the tapered driver's 2.4 um PMOS, both off in
+sleep, are most of the rise. The retention current, 1.17 uA, stays within its 3 uA row.
+
+**The self-test's flip-flops leak far more than the kit's Liberty suggests.** The kit has no fast
+Liberty above -40 C; its fast 1.32 V, -40 C file gives 1.06 nW a flip-flop, 67 nA for the 84 of the
+self-test. The kit's own transistor netlist of the same flip-flop, simulated at ff_hot in the sleep
+bench, leaks 21 to 26 nA each, about 2.0 uA for 84, which takes the always-on supply to about
+3.2 uA with the macro. The specification's row covers the array and the gated periphery, which
+stay at 1.17 uA, but a chip that keeps the self-test on the always-on supply will exceed 3 uA at
+ff_hot. Gating the self-test's supply in sleep, or fewer flip-flops, is left to the self-test's
+next stage.
+
+**uic could not hold the kit devices' initial state.** With uic the wake bench's VVDD rose to 1.0 V
+within 53 ps. The bench keeps its operating point and uses KLU, which took the operating point from
+247 s to 58 s at ss_cold.
+
+**sae half-fired to 0.30 to 0.36 V while VVDD ramped.** The NANDs in front of the 24 um sae PMOS
+lag the rail, so sae follows it. An NMOS on sae, driven by an inverter of READY on the always-on
+supply, now holds it low until READY.
+
 **The read bench stalled on vdd.** With the 2 ohm source alone, vdd carried only junctions and gates
 and a time constant of about a picosecond, so a sense edge's current step could stall the step
 control (1 of 40 samples at ss_cold with seed 4242 on the first landing). A supply that a real
