@@ -19,8 +19,19 @@ from .split import ReadPath
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET_RANGE = 0.048
 OFFSET_STEPS = 6
-# starting splits of the kick deck, as shares of the supply
-KICK_SPLITS = (0.05, 0.2, 0.4, 0.6, 0.8)
+
+# sense timing of both reads, appended to the read bench's own measures
+READ_TIMING = """
+meas tran model_supply find v(vdd) at=1n
+let model_half = model_supply / 2
+meas tran model_wl_one when v(wl15)=$&model_half rise=2
+meas tran model_wl_zero when v(wl15)=$&model_half rise=4
+meas tran model_sae_one when v(sae)=$&model_half rise=1
+meas tran model_sae_zero when v(sae)=$&model_half rise=2
+let sae_after_wl_one = model_sae_one - model_wl_one
+let sae_after_wl_zero = model_sae_zero - model_wl_zero
+print sae_after_wl_one sae_after_wl_zero
+"""
 
 
 def sampled_offsets(header, netlist, folder, supply, c_bitline):
@@ -70,16 +81,22 @@ def noise_sigma(folder, supply):
 
 
 def transistor_read(header, netlist, folder):
-    """The read bench itself at nominal devices, on the same netlist: split at sae and at done."""
+    """The read bench itself at nominal devices, on the same netlist: split at sae and at done,
+    and the time from the word line's half swing to sae's on both reads."""
     netlist_text = Path(netlist).read_text()
     lines = (ROOT / "benches" / "read.sp").read_text().splitlines()[1:]
     body = "\n".join(line for line in lines if not line.lower().startswith(".include"))
-    if re.search(r"\bxcell0_q\b", netlist_text):
+    if blocks.drawn_column(netlist_text):
         body = re.sub(r"xcolumn\.xcell(\d+)\.(qb?)\b", r"xcolumn.xcell\1_\2", body)
+    end = body.lower().rfind(".endc")
+    if end < 0:
+        raise spice.SimulationError("read bench: no control section")
+    body = body[:end] + READ_TIMING.lstrip("\n") + body[end:]
     deck = blocks.opening("read of word 15, transistors", header, netlist) + body + "\n"
     output = spice.run(deck, folder, "read")
     found = spice.values(output, "")
-    for name in ("split_mv", "split_detector_mv", "bit_errors"):
+    for name in ("split_mv", "split_detector_mv", "split_zero_mv", "split_one_mv", "bit_errors",
+                 "sae_after_wl_one", "sae_after_wl_zero"):
         if name not in found:
             raise spice.SimulationError(f"read: {name} not printed")
     return found
@@ -104,29 +121,34 @@ def main():
     spice.run(blocks.cell_sample_deck(mismatch_header.name, netlist, corner_vdd), folder, "cells_sampled")
     spice.run(blocks.replica_sample_deck(mismatch_header.name, netlist, corner_vdd, trips), folder, "replicas_sampled")
 
-    # capacitances at each line's own read current, word line edges and sense delay
+    # capacitances at each line's own read current
     bitline_amps = {fit.tag(supply): float(nominal[supply][0](supply, supply)) for supply in supplies}
     spice.run(blocks.bitline_deck(header, netlist, corner_vdd, bitline_amps), folder, "bitline")
-    lines = {supply: fit.bitline(folder, supply, bitline_amps[fit.tag(supply)]) for supply in supplies}
+    c_bitlines = {supply: fit.bitline(folder, supply, bitline_amps[fit.tag(supply)]) for supply in supplies}
     replica_amps = float(nominal[corner_vdd][2](corner_vdd, corner_vdd))
     spice.run(blocks.replica_line_deck(header, netlist, corner_vdd, replica_amps), folder, "replica_line")
     c_replica = fit.replica_line(folder, corner_vdd, replica_amps)
-    # a run too short for an edge is repeated once, three times as long
+
+    # edges of a read after a write on the read bench's circuit, at the bench's own pace at the
+    # corner's supply; elsewhere the cycle stretches as a gate delay, C V / I, with the cell's
+    # current, and a run too short for an edge is repeated once, three times as long
     reference = nominal[corner_vdd][0](corner_vdd, corner_vdd)
-    slowness = {fit.tag(supply): float(reference / nominal[supply][0](supply, supply)) * 1.2 / corner_vdd
-                for supply in supplies}
-    try:
-        output = spice.run(blocks.timing_deck(header, netlist, corner_vdd, trips, slowness), folder, "timing")
-    except spice.SimulationError:
-        output = spice.run(blocks.timing_deck(header, netlist, corner_vdd, trips, slowness, 3.0), folder, "timing_long")
-    timing = spice.values(output, "timing_")
+    pace = {fit.tag(supply): max(1.0, float(reference / nominal[supply][0](supply, supply)) * supply / corner_vdd)
+            for supply in supplies}
+    timing = {}
+    for index, (schedule, stop) in enumerate(blocks.timing_schedules(corner_vdd, pace)):
+        name = f"timing_{index}"
+        try:
+            output = spice.run(blocks.timing_deck(header, netlist, trips, schedule, stop), folder, name)
+        except spice.SimulationError:
+            longer = {key: value * 3.0 for key, value in pace.items()}
+            schedule, stop = blocks.timing_schedules(corner_vdd, longer)[index]
+            output = spice.run(blocks.timing_deck(header, netlist, trips, schedule, stop), folder, f"{name}_long")
+        timing.update(spice.values(output, "timing_"))
     edges = {supply: fit.edges(timing, supply) for supply in supplies}
-    sae_edges = {fit.tag(supply): list(edges[supply][4].times) for supply in supplies}
-    c_kick = {fit.tag(supply): lines[supply][0](supply * 0.75) for supply in supplies}
-    kick_output = spice.run(blocks.kick_deck(header, netlist, corner_vdd, c_kick, sae_edges, KICK_SPLITS), folder, "kick")
 
     # sense amplifier offset and noise
-    c_read = lines[corner_vdd][0](corner_vdd * 0.75)
+    c_read = c_bitlines[corner_vdd](corner_vdd * 0.75)
     offsets = sampled_offsets(mismatch_header.name, netlist, folder, corner_vdd, c_read)
     offset_sigma = float(np.std(offsets, ddof=1))
     spice.run(blocks.noise_deck(header, netlist, corner_vdd), folder, "noise")
@@ -134,12 +156,11 @@ def main():
     entries = {}
     for supply in supplies:
         left, right, replica, trip = nominal[supply]
-        word_line, replica_word_line, t_d, detector_delay, sae = edges[supply]
-        kick = fit.kicks(kick_output, supply, KICK_SPLITS, sae)
-        c_bitline, droop = lines[supply]
-        read_path = ReadPath(supply, left, replica, c_bitline, c_replica, trip, word_line, replica_word_line, t_d,
-                             droop, kick)
-        entries[supply] = {"path": read_path, "cell_right": right, "detector_delay": detector_delay,
+        found = edges[supply]
+        read_path = ReadPath(supply, left, replica, c_bitlines[supply], c_replica, trip, found["word_line"],
+                             found["replica_word_line"], found["t_d"], found["start"], found["replica_start"],
+                             found["high_cross"], found["high_done"], found["high_sense"])
+        entries[supply] = {"path": read_path, "cell_right": right, "detector_delay": found["detector_delay"],
                            "mismatch": fit.sampled_spread(folder, supply),
                            "noise": noise_sigma(folder, supply)}
     parameter_file = folder / "model_parameters.json"
@@ -150,13 +171,22 @@ def main():
     predictions = {supply: predict.predict(loaded[supply], offset_sigma) for supply in sorted(loaded)}
     read = transistor_read(header, netlist, folder)
 
-    here = predictions[min(loaded, key=lambda supply: abs(supply - corner_vdd))]
+    own_supply = min(loaded, key=lambda supply: abs(supply - corner_vdd))
+    here = predictions[own_supply]
     model_mv = here.split * 1000
     transistor_mv = read["split_mv"]
+    # sae after the word line's half swing, on the read that gives the bench's split
+    sae_model_ps = (here.t_sense - loaded[own_supply]["path"].word_line.t50) * 1e12
+    side = "zero" if read["split_zero_mv"] <= read["split_one_mv"] else "one"
+    sae_transistor_ps = read[f"sae_after_wl_{side}"] * 1e12
     figures = {
         "split_model_mv": model_mv,
         "split_transistor_mv": transistor_mv,
         "split_error_pct": abs(model_mv - transistor_mv) / transistor_mv * 100,
+        "sae_time_model_ps": sae_model_ps,
+        "sae_time_transistor_ps": sae_transistor_ps,
+        "sae_time_error_ps": sae_model_ps - sae_transistor_ps,
+        "replica_cross_error_ps": (here.t_cross - edges[own_supply]["cross"]) * 1e12,
         "split_detector_model_mv": here.split_detector * 1000,
         "split_done_model_mv": here.split_done * 1000,
         "split_detector_transistor_mv": read["split_detector_mv"],

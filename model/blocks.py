@@ -1,4 +1,5 @@
-"""Block decks of the model: each block of the read path simulated alone at one corner.
+"""Block decks of the model: the blocks of the read path at one corner, each alone, and for the
+timing together in the read bench's own circuit.
 
 Every deck includes the corner's header and the netlist that signoff hands the bench, so the
 column is its extraction wherever it is drawn."""
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from . import spice
 
+ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # supplies of the read-failure curve, with the corner's own supply added
@@ -24,6 +26,9 @@ WORD_LINE_LEVELS = 10
 
 # shares of the supply at which the word line edges are taken
 EDGE_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
+
+# start of the replica bitline's sink
+REPLICA_SINK_START = 0.1e-9
 
 # replica bitline wire, as the read bench loads it
 RBL_WIRE = "xrbl_wire {node} 0 cparasitic c={{9.7e-15/cap_cpara}}"
@@ -167,7 +172,7 @@ def bitline_deck(header, netlist, corner_vdd, amps):
     sense enable (word lines low, precharge off, amplifier isolation open, write driver idle),
     discharged from VDD by a constant current equal to the nominal read current at that supply.
     The rate matters, because before sae the amplifier's latch pair passes charge from blb to
-    bl, so the capacitance is taken at the read's own current and the droop of blb with it."""
+    bl, so the capacitance is taken at the read's own current."""
     netlist_text = Path(netlist).read_text()
     lines = [opening("bitline capacitance at the read current", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
@@ -181,7 +186,7 @@ def bitline_deck(header, netlist, corner_vdd, amps):
         # long enough for the line to fall to a tenth of the supply
         stop = 0.1e-9 + 40e-15 * supply * 0.95 / amps[key]
         lines += [f"alterparam vdd = {supply}", f"alterparam sink = {amps[key]:.6g}", "reset",
-                  f"tran {stop / 400:.4g} {stop:.4g}", f"wrdata bitline_{key}.txt v(bl) v(blb)"]
+                  f"tran {stop / 400:.4g} {stop:.4g}", f"wrdata bitline_{key}.txt v(bl)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -189,127 +194,171 @@ def bitline_deck(header, netlist, corner_vdd, amps):
 def replica_line_deck(header, netlist, supply, amps):
     """Capacitance of the replica bitline against its voltage: the replica with its wire and the
     sleep control's sense input, discharged from VDD by a constant current equal to the nominal
-    replica current, at one supply. Nothing on it conducts, so one rate serves every supply."""
+    replica current, at one supply. Nothing on it conducts, so one rate serves every supply.
+    Sixteen cells take the line down in a few tens of ps, so the sink turns on within 1 ps and
+    the run is sampled finely, or the top of the swing would be lost in the sink's own edge."""
     lines = [opening("replica bitline capacitance", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
               "xreplica low high rbl done high high 0 replica", RBL_WIRE.format(node="rbl"),
               "xsleep low high low done high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
-              f"isink rbl 0 pwl(0 0 0.1n 0 0.11n {amps:.6g})"]
+              f"isink rbl 0 pwl(0 0 {REPLICA_SINK_START} 0 {REPLICA_SINK_START + 1e-12} {amps:.6g})"]
     lines += ic_lines(SLEEP_AWAKE + [("rbl", "{vdd}")])
-    stop = 0.1e-9 + 60e-15 * supply * 0.95 / amps
+    stop = REPLICA_SINK_START + 60e-15 * supply * 0.95 / amps
     lines += [".option reltol=1e-3 rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-              f"alterparam vdd = {supply}", "reset", f"tran {stop / 400:.4g} {stop:.4g}",
+              f"alterparam vdd = {supply}", "reset", f"tran {stop / 1000:.4g} {stop:.4g}",
               "wrdata replica_line.txt v(rbl)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def timing_deck(header, netlist, corner_vdd, thresholds, slowness, stretch=1.0):
-    """Word line and replica word line edges, replica discharge and sense enable of one read of
-    word 15, from the blocks of the read path that time it: sleep control, header, control, row
-    decoder and replica, driven as in the read bench. The column, the write driver and the
-    output latch are left out and stand as their gate loads, so the bitlines play no part: with
-    sixteen columns, 16 access gate pairs and 22.4 fF of wire on word line 15, sixteen
-    amplifiers on sae, sixteen precharges on pre_n, write drivers and output latches."""
-    wires = column_wires(Path(netlist).read_text())
-    lines = [opening("read timing of sleep control, control, decoder and replica", header, netlist)]
-    lines += [
-        "vsupply vdd_src 0 {vdd}",
-        "xsupply_r vdd_src vdd Rparasitic r=2",
-        "vio vdd_io 0 {vdd}",
-        "vclk_src clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
-        "vhigh_src high_src 0 {vdd}",
-        "vlow_src low_src 0 0",
-        "xdrv_clk clk clk_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_we we low_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_ce ce high_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_a a15 high_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_sleep sleep low_src vdd_io 0 sg13g2_buf_1",
-        "xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control",
-        "xheader small_n big_n vclamp vvdd vdd 0 header",
-        "xcontrol act we a15 a15 a15 a15 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control",
-        "xdecoder al0 al1 al2 al3 wl_en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder",
-        "xreplica rwl pre_n rbl done vvdd vdd 0 replica",
-        RBL_WIRE.format(node="rbl"),
-        "xwl_load 0 wl15 0 0 sg13_lv_nmos w=9.92u l=0.13u",
-        "xwl_wire wl15 0 cparasitic c={22.4e-15/cap_cpara}",
-        "xrwl_load 0 rwl 0 0 sg13_lv_nmos w=4.96u l=0.13u",
-        "xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}",
-        "xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=20.8u l=0.13u",
-        "xwr_load 0 wr_en 0 0 sg13_lv_nmos w=38.4u l=0.13u",
-        "xsae_load_n 0 sae 0 0 sg13_lv_nmos w=24.0u l=0.13u",
-        "xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.6u l=0.13u",
-        "xhold_load_n 0 hold 0 0 sg13_lv_nmos w=2.4u l=0.13u",
-        "xhold_load_p vvdd hold vvdd vdd sg13_lv_pmos w=4.8u l=0.13u",
-        "xholdn_load_n 0 hold_n 0 0 sg13_lv_nmos w=3.2u l=0.13u",
-        "xholdn_load_p vvdd hold_n vvdd vdd sg13_lv_pmos w=2.4u l=0.13u",
-        "xsaen_load_n 0 sae_n 0 0 sg13_lv_nmos w=9.6u l=0.13u",
-        "xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=28.8u l=0.13u",
-        "* the drawn column's own wiring on sae and pre_n, nominal as its extraction",
-        f"xsae_wire sae 0 cparasitic c={{{wires['sae']:.4g}/cap_cpara}}",
-        f"xpre_wire pre_n 0 cparasitic c={{{wires['pre_n']:.4g}/cap_cpara}}",
-        "* awake and idle, as in the read bench",
-    ]
-    lines += ic_lines(SLEEP_AWAKE + [("vvdd", "{vdd}"), ("rbl", "{vdd}"), ("sae_n", "{vdd}")])
-    lines += [".option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12"]
-    lines += [".control", "set num_threads=1"]
-    for supply in supplies(corner_vdd):
-        tag = f"{supply:.3f}"
-        # The access slows with the cell's drive, so the run is sized by the cell current.
-        stop = stretch * 3e-9 * max(1.0, slowness[tag])
-        lines += [f"alterparam vdd = {supply}", "reset", f"tran {stop / 400:.4g} {stop:.4g}",
-                  f"let half = {supply / 2}",
-                  f"let trip = {thresholds[tag]}",
+def drawn_column(netlist_text):
+    """True where the column is its extraction, whose storage nodes are named xcell3_q."""
+    return re.search(r"\bxcell0_q\b", netlist_text) is not None
+
+
+def read_bench_circuit(netlist_text):
+    """The read bench's circuit, its start states and its numerical options, without its title,
+    includes, stimulus, saves, analysis and measures. The storage nodes of the column take the
+    extraction's names where the column is drawn."""
+    lines = (ROOT / "benches" / "read.sp").read_text().splitlines()
+    kept = []
+    for line in lines[1:]:
+        lowered = line.lower()
+        if lowered.startswith(".tran") or lowered.startswith(".control"):
+            break
+        if lowered.startswith((".include", ".save")) or lowered.split()[:1] in (["vclk_src"], ["vwe_src"], ["vd_src"]):
+            continue
+        kept.append(line)
+    if not any(line.startswith("xcolumn ") for line in kept) or not any(line.startswith(".ic") for line in kept):
+        raise spice.SimulationError("read bench: its column or start states were not found")
+    body = "\n".join(kept)
+    if drawn_column(netlist_text):
+        body = re.sub(r"xcolumn\.xcell(\d+)\.(qb?)\b", r"xcolumn.xcell\1_\2", body)
+    return body
+
+
+# times of the timing deck's accesses (s): write enable up, write edge, clock low, write enable
+# down, read edge, clock low, end. The corner's supply has the read bench's write and read. The
+# other supplies have a read alone, which halves their cost, in a cycle that leaves the read
+# three paces to settle.
+CYCLE = (0.5e-9, 2e-9, 6e-9, 7e-9, 10e-9, 14e-9, 16e-9)
+READ_CYCLE = (None, None, None, None, 0.5e-9, 1.5e-9, 3.5e-9)
+INPUT_EDGE = 50e-12
+
+# largest step of a run that starts below the corner's supply, whose cycles all last several ns;
+# at ss_cold its edges moved by 1% against a 0.13 ns step, for half the CPU
+LOW_RUN_STEP = 1e-9
+
+# time over which the timing deck moves from one supply to the next, and then waits
+SUPPLY_RAMP = 2e-9
+SUPPLY_SETTLE = 1e-9
+
+
+def timing_schedules(corner_vdd, pace):
+    """Start time, supply, pace and cycle of each access of the two timing runs. The
+    first starts at the corner's supply from the start states, exactly as the read bench, and
+    goes on to the supplies above it. The second starts at the lowest supply and climbs to the
+    highest one below the corner's. The supply only ever rises inside a run, because a falling
+    one would leave the gated rail above it, with nothing but leakage to bring it down."""
+    corner = round(corner_vdd, 3)
+    upper = [corner] + [supply for supply in supplies(corner_vdd) if supply > corner]
+    lower = [supply for supply in supplies(corner_vdd) if supply < corner]
+    schedules = []
+    for part in (upper, lower):
+        if not part:
+            continue
+        schedule, time = [], 0.0
+        for supply in part:
+            scale, cycle = (1.0, CYCLE) if supply == corner else (pace[f"{supply:.3f}"], READ_CYCLE)
+            if schedule:
+                time += SUPPLY_RAMP + SUPPLY_SETTLE * scale
+            schedule.append((time, supply, scale, cycle))
+            time += cycle[-1] * scale
+        schedules.append((schedule, time))
+    return schedules
+
+
+def _supply_points(schedule):
+    points = [(0.0, schedule[0][1])]
+    for (start, supply, scale, _), previous in zip(schedule[1:], schedule):
+        ramp_start = previous[0] + previous[3][-1] * previous[2]
+        points += [(ramp_start, previous[1]), (ramp_start + SUPPLY_RAMP, supply)]
+    return points
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def timing_deck(header, netlist, thresholds, schedule, stop):
+    """Word line and replica word line edges, replica discharge and sense enable of reads of
+    word 15 on the read bench's own circuit: the column in place, the write driver, the output
+    latch, the sleep control and header, and the same loads. The read bench times its fourth
+    access, a read of 0 after a write of 0 over a 1, so in a run that starts at the corner's
+    supply word 15 starts at 1 and is written and read in the bench's 8 ns cycle. A run then
+    moves the supply up to each of the next supplies of its schedule and reads again there,
+    stretched by the supply's pace, because a start from the operating point costs as much as
+    an access. Besides the edges the deck gives the bitlines' level as the word line starts to
+    rise, lifted above the rail by the precharge gates' coupling, and the level of the high
+    bitline, which the cell leaves alone, at the replica's crossing, at done and at sae."""
+    netlist_text = Path(netlist).read_text()
+    circuit = read_bench_circuit(netlist_text)
+    bench_start = schedule[0][3] == CYCLE
+    if bench_start:
+        separator = "_" if drawn_column(netlist_text) else "."
+        cell, cell_bar = f"xcolumn.xcell15{separator}q", f"xcolumn.xcell15{separator}qb"
+        flipped = f"v({cell})={{vdd}} v({cell_bar})=0"
+        circuit, count = re.subn(rf"v\({re.escape(cell)}\)=0 v\({re.escape(cell_bar)}\)={{vdd}}", flipped, circuit)
+        if count != 1:
+            raise spice.SimulationError("read bench: the start state of the cell under test was not found")
+
+    # the supplies follow the schedule
+    rail = _pwl(_supply_points(schedule))
+    for source in ("vsupply vdd_src", "vio vdd_io", "vhigh_src high_src"):
+        circuit, count = re.subn(rf"^{source} 0 {{vdd}}$", f"{source} 0 {rail}", circuit, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimulationError(f"read bench: source '{source}' not found at the supply")
+
+    # the bench's 50 ps input edges at every supply, only their times stretch
+    clock, write_enable = [(0.0, 0.0)], [(0.0, 0.0)]
+    for start, supply, scale, cycle in schedule:
+        we_up, write, clock_low, we_down, read, read_low, _ = (None if time is None else start + time * scale
+                                                               for time in cycle)
+        if write is not None:
+            clock += [(write, 0.0), (write + INPUT_EDGE, supply), (clock_low, supply), (clock_low + INPUT_EDGE, 0.0)]
+            write_enable += [(we_up, 0.0), (we_up + INPUT_EDGE, supply), (we_down, supply),
+                             (we_down + INPUT_EDGE, 0.0)]
+        clock += [(read, 0.0), (read + INPUT_EDGE, supply), (read_low, supply), (read_low + INPUT_EDGE, 0.0)]
+    lines = [opening("reads of word 15 on the read bench's circuit, timing", header, netlist), circuit,
+             f"vclk_src clk_src 0 {_pwl(clock)}",
+             f"vwe_src we_src 0 {_pwl(write_enable) if len(write_enable) > 1 else 0}", "vd_src d_src 0 0",
+             ".save v(wl15) v(rwl) v(rbl) v(done) v(sae) v(bl) v(blb)",
+             ".control", "set num_threads=1"]
+    # the start states at the first supply, and the bench's largest step where it starts as the bench
+    largest = 0.1e-9 if bench_start else LOW_RUN_STEP
+    lines += [f"alterparam vdd = {schedule[0][1]}", "reset", f"tran 0.5n {stop:.6g} 0 {largest:.4g}"]
+    for start, supply, scale, cycle in schedule:
+        key = f"{supply:.3f}".replace(".", "v")
+        after = f"td={start + cycle[4] * scale:.6g}"
+        lines += [f"let half = {supply / 2}",
+                  f"let trip = {thresholds[f'{supply:.3f}']}",
                   "unlet t_cross t_done t_sae",
-                  "meas tran t_cross when v(rbl)=$&trip fall=1",
-                  "meas tran t_done when v(done)=$&half rise=1",
-                  "meas tran t_sae when v(sae)=$&half rise=1"]
+                  f"meas tran t_cross when v(rbl)=$&trip fall=1 {after}",
+                  f"meas tran t_done when v(done)=$&half rise=1 {after}",
+                  f"meas tran t_sae when v(sae)=$&half rise=1 {after}"]
         for edge in ("cross", "done", "sae"):
-            lines.append(f"echo timing_{tag.replace('.', 'v')}_{edge} = $&t_{edge}")
+            lines.append(f"echo timing_{key}_{edge} = $&t_{edge}")
         for line in ("wl15", "rwl", "sae"):
             for level in EDGE_LEVELS:
                 name = f"t_{line}_{round(level * 100)}"
-                lines += [f"unlet {name}", f"meas tran {name} when v({line})={level * supply:.5f} rise=1",
-                          f"echo timing_{tag.replace('.', 'v')}_{line}_{round(level * 100)} = $&{name}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def kick_deck(header, netlist, corner_vdd, c_bitline, sae_edges, splits):
-    """What the amplifier adds to the split while sae rises: both bitlines as their capacitance,
-    bl starting below blb by each given split and left floating, sae driven with its edge from
-    the timing deck through the kit's resistor. The tail conducts while the isolation devices
-    are still open, so the amplifier pulls the low line down, and the sae edge couples both
-    lines up through the isolation gates. One amplifier for each split."""
-    lines = [opening("sense amplifier kick on the bitlines during the sae edge", header, netlist)]
-    points = " ".join(f"{{ts{index}}} {{{level}*vdd}}" for index, level in enumerate(EDGE_LEVELS))
-    lines += ["vsupply vdd 0 {vdd}",
-              f"vsae_src sae_src 0 pwl(0 0 {{ts_start}} 0 {points} {{ts_end}} {{vdd}})",
-              "xsae_r sae_src sae Rparasitic r=10",
-              ".param cbl=20f " + " ".join(f"ts{index}=1n" for index in range(len(EDGE_LEVELS))) + " ts_start=0.5n ts_end=2n"]
-    states = []
-    for index, split in enumerate(splits):
-        lines += [f"xbl_cap{index} bl{index} 0 cparasitic c={{cbl/cap_cpara}}",
-                  f"xblb_cap{index} blb{index} 0 cparasitic c={{cbl/cap_cpara}}",
-                  f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp"]
-        states += [(f"bl{index}", f"{{vdd*{1 - split:.4f}}}"), (f"blb{index}", "{vdd}")]
-    lines += ic_lines(states)
-    lines += [".control", "set num_threads=1"]
-    for supply in supplies(corner_vdd):
-        key = f"{supply:.3f}"
-        edge = sae_edges[key]
-        # the sae edge starts where its first two levels extend to ground
-        start = edge[0] - EDGE_LEVELS[0] * (edge[1] - edge[0]) / (EDGE_LEVELS[1] - EDGE_LEVELS[0])
-        shift = 0.02e-9 - start
-        lines += [f"alterparam vdd = {supply}", f"alterparam cbl = {c_bitline[key]:.4g}",
-                  f"alterparam ts_start = {start + shift:.5g}", f"alterparam ts_end = {edge[-1] + shift + 0.5e-9:.5g}"]
-        lines += [f"alterparam ts{index} = {time + shift:.5g}" for index, time in enumerate(edge)]
-        half = edge[EDGE_LEVELS.index(0.5)] + shift
-        lines += ["reset", f"tran {half / 200:.4g} {half * 1.01:.4g}"]
-        for index in range(len(splits)):
-            lines += [f"meas tran high{index} find v(blb{index}) at={half:.5g}",
-                      f"meas tran low{index} find v(bl{index}) at={half:.5g}",
-                      f"let kick{index} = high{index} - low{index}",
-                      f"echo kick_{key.replace('.', 'v')}_{index} = $&kick{index}"]
+                lines += [f"unlet {name}", f"meas tran {name} when v({line})={level * supply:.5f} rise=1 {after}",
+                          f"echo timing_{key}_{line}_{round(level * 100)} = $&{name}"]
+        # levels as the word lines start, and of the high line at the crossing, at done and at sae
+        first = round(EDGE_LEVELS[0] * 100)
+        for name, line, at in (("bl_start", "bl", f"t_wl15_{first}"), ("rbl_start", "rbl", f"t_rwl_{first}"),
+                               ("high_cross", "blb", "t_cross"), ("high_done", "blb", "t_done"),
+                               ("high_sense", "blb", "t_sae")):
+            lines += [f"unlet {name}", f"meas tran {name} find v({line}) at=$&{at}",
+                      f"echo timing_{key}_{name} = $&{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

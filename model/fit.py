@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import blocks, spice
-from .split import Capacitance, Droop, Edge, Kick, Table
+from .split import Capacitance, Edge, Table
 
 
 def tag(supply):
@@ -63,10 +63,10 @@ def sampled_spread(folder, supply):
             "trip_sigma": float(np.std(trips, ddof=1))}
 
 
-def falling_line(times, volts, supply, amps, where):
+def falling_line(times, volts, supply, amps, where, after=0.12e-9):
     """C(V) = I / |dV/dt| of a line under a constant current, on a grid of a fiftieth of the
-    supply, from the sink's start to a tenth of the supply."""
-    inside = (times > 0.12e-9) & (volts > 0.1 * supply)
+    supply, from `after` (once the sink is on) to a tenth of the supply."""
+    inside = (times > after) & (volts > 0.1 * supply)
     v, t = volts[inside], times[inside]
     if len(v) < 20 or np.any(np.diff(v) >= 0):
         raise spice.SimulationError(f"{where} at {supply} V: the line did not fall steadily under its sink")
@@ -79,50 +79,41 @@ def falling_line(times, volts, supply, amps, where):
 
 
 def bitline(folder, supply, amps):
-    """Bitline capacitance and the blb droop against the bl voltage at one supply."""
-    rows = np.array(spice.table(f"{folder}/bitline_{tag(supply)}.txt", 2))
-    times, bl, blb = rows[:, 0], rows[:, 1], rows[:, 2]
-    capacitance = falling_line(times, bl, supply, amps, "bitline")
-    inside = (times > 0.12e-9) & (bl > 0.1 * supply)
-    return capacitance, Droop(bl[inside][::-1].copy(), (supply - blb[inside])[::-1].copy())
+    """Bitline capacitance against its voltage at one supply."""
+    rows = np.array(spice.table(f"{folder}/bitline_{tag(supply)}.txt", 1))
+    return falling_line(rows[:, 0], rows[:, 1], supply, amps, "bitline")
 
 
 def replica_line(folder, supply, amps):
     rows = np.array(spice.table(f"{folder}/replica_line.txt", 1))
-    return falling_line(rows[:, 0], rows[:, 1], supply, amps, "replica bitline")
+    return falling_line(rows[:, 0], rows[:, 1], supply, amps, "replica bitline", blocks.REPLICA_SINK_START + 2e-12)
 
 
 def edges(timing, supply):
-    """Word line edges and t_d from the timing deck at one supply."""
+    """Word line edges, t_d, the detector's own delay, the sae edge, the lines' starting levels
+    and the high bitline's level at the crossing, at done and at sae, from the timing deck at
+    one supply."""
     key = tag(supply).replace(".", "v")
 
-    def edge(name):
-        value = timing.get(f"{key}_{name}")
-        if value is None:
-            raise spice.SimulationError(f"timing at {supply} V: edge {name} missing")
-        return value
+    def value(name):
+        found = timing.get(f"{key}_{name}")
+        if found is None:
+            raise spice.SimulationError(f"timing at {supply} V: {name} missing")
+        return found
 
     levels = np.array(blocks.EDGE_LEVELS)
 
     def line(name):
-        times = np.array([edge(f"{name}_{round(level * 100)}") for level in blocks.EDGE_LEVELS])
+        times = np.array([value(f"{name}_{round(level * 100)}") for level in blocks.EDGE_LEVELS])
         if np.any(np.diff(times) <= 0):
             raise spice.SimulationError(f"timing at {supply} V: {name} does not rise steadily")
         return Edge(times, levels)
 
-    sae = line("sae")
-    return line("wl15"), line("rwl"), edge("sae") - edge("cross"), edge("done") - edge("cross"), sae
-
-
-
-def kicks(output, supply, splits, sae):
-    """The amplifier's added split against the starting split at one supply."""
-    key = tag(supply).replace(".", "v")
-    found = spice.values(output, f"kick_{key}_")
-    added = []
-    for index, share in enumerate(splits):
-        if str(index) not in found:
-            raise spice.SimulationError(f"kick at {supply} V: split {share} not measured")
-        added.append(found[str(index)] - share * supply)
-    lead = sae.t50 - sae.start
-    return Kick(np.array(splits) * supply, np.array(added), lead)
+    lines = {name: value(name) for name in ("bl_start", "rbl_start", "high_cross", "high_done", "high_sense")}
+    for name, level in lines.items():
+        if not 0.9 * supply < level < 1.2 * supply:
+            raise spice.SimulationError(f"timing at {supply} V: {name} is {level} V, not near the rail")
+    return {"word_line": line("wl15"), "replica_word_line": line("rwl"), "sae": line("sae"),
+            "t_d": value("sae") - value("cross"), "detector_delay": value("done") - value("cross"),
+            "cross": value("cross"), "start": lines["bl_start"], "replica_start": lines["rbl_start"],
+            "high_cross": lines["high_cross"], "high_done": lines["high_done"], "high_sense": lines["high_sense"]}

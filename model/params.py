@@ -5,9 +5,9 @@ import math
 
 import numpy as np
 
-from .split import Capacitance, Droop, Edge, Kick, ReadPath, Table
+from .split import Capacitance, Edge, ReadPath, Table
 
-FORMAT = "murrep model parameters 1"
+FORMAT = "murrep model parameters 2"
 
 
 class ParameterError(ValueError):
@@ -36,12 +36,11 @@ def save(path, corner, corner_vdd, offset_sigma, supplies):
             "replica_word_line": {"times": list(map(float, path_.replica_word_line.times)),
                                   "levels": list(map(float, path_.replica_word_line.levels))},
             "detector_delay": entry["detector_delay"],
-            "kick": {"splits": list(map(float, path_.kick.splits)), "added": list(map(float, path_.kick.added)),
-                     "lead": path_.kick.lead},
+            "start": path_.start, "replica_start": path_.replica_start, "high_cross": path_.high_cross,
+            "high_done": path_.high_done, "high_sense": path_.high_sense,
             "cell_left": _table(path_.cell), "cell_right": _table(entry["cell_right"]),
             "replica": _table(path_.replica),
             "c_bitline": _capacitance(path_.c_bitline), "c_replica": _capacitance(path_.c_replica),
-            "droop": {"volts": list(map(float, path_.droop.volts)), "droop": list(map(float, path_.droop.droop))},
             "mismatch": {key: (list(map(float, value)) if isinstance(value, np.ndarray) else float(value))
                          for key, value in entry["mismatch"].items()},
             "noise": entry["noise"],
@@ -125,20 +124,13 @@ def load(path):
         replica = _load_table(_field(entry, "replica", where), f"{where}.replica")
         c_bitline = _load_capacitance(_field(entry, "c_bitline", where), f"{where}.c_bitline")
         c_replica = _load_capacitance(_field(entry, "c_replica", where), f"{where}.c_replica")
-        droop_entry = _field(entry, "droop", where)
-        droop_volts = _numbers(_field(droop_entry, "volts", f"{where}.droop"), f"{where}.droop.volts", ascending=True)
-        droop = Droop(droop_volts, _numbers(_field(droop_entry, "droop", f"{where}.droop"), f"{where}.droop.droop",
-                                            length=len(droop_volts)))
-        kick_entry = _field(entry, "kick", where)
-        kick_splits = _numbers(_field(kick_entry, "splits", f"{where}.kick"), f"{where}.kick.splits", ascending=True)
-        kick = Kick(kick_splits, _numbers(_field(kick_entry, "added", f"{where}.kick"), f"{where}.kick.added",
-                                          length=len(kick_splits)),
-                    _number(_field(kick_entry, "lead", f"{where}.kick"), f"{where}.kick.lead", positive=True))
+        levels = [_number(_field(entry, name, where), f"{where}.{name}", positive=True)
+                  for name in ("start", "replica_start", "high_cross", "high_done", "high_sense")]
         read_path = ReadPath(supply, cell_left, replica, c_bitline, c_replica,
                              _number(_field(entry, "trip", where), f"{where}.trip", positive=True),
                              _load_edge(_field(entry, "word_line", where), f"{where}.word_line"),
                              _load_edge(_field(entry, "replica_word_line", where), f"{where}.replica_word_line"),
-                             _number(_field(entry, "t_d", where), f"{where}.t_d", positive=True), droop, kick)
+                             _number(_field(entry, "t_d", where), f"{where}.t_d", positive=True), *levels)
         mismatch_entry = _field(entry, "mismatch", where)
         volts = _numbers(_field(mismatch_entry, "volts", f"{where}.mismatch"), f"{where}.mismatch.volts", ascending=True)
         mismatch = {"volts": volts}

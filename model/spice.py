@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -23,10 +24,13 @@ def run(deck_text, folder, name, timeout=900):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             timeout=timeout, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
-    log.write_text(output)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log.write_text(output + f"\nmodel bench: {seconds:.2f} CPU seconds\n")
     failed = [line for line in output.splitlines()
               if re.search(r"simulation\(s\) aborted|^Error|error:|Timestep too small|doAnalyses|no such vector",
                            line, re.IGNORECASE)]

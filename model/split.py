@@ -2,18 +2,18 @@
 
 A read word line rises as its edge from the timing deck, V_wl(t) through the measured levels. Each
 bitline falls as C(V) dV/dt = -I(V, V_wl(t)): the read bitline through one cell, the replica
-bitline through its four cells. The detector fires when the replica bitline crosses V_trip,
-and sense enable reaches the amplifiers t_d later, so the split has two terms:
+bitline through its sixteen cells. Both start where the timing deck finds them as the word line
+starts to rise, a little above the rail, because the precharge gates couple them up as they turn
+off. The detector fires when the replica bitline crosses V_trip, and sense enable reaches the
+amplifiers t_d later, so the split has two terms:
 
     split_detector = V_blb(t_cross) - V_bl(t_cross)
-    split          = V_blb(t_sense) - V_bl(t_sense) + kick,   t_sense = t_cross + t_d
+    split          = V_blb(t_sense) - V_bl(t_sense),   t_sense = t_cross + t_d
 
-where V_blb, the line that stays high, droops a little as charge passes to bl through the
-sense amplifier's latch pair before sae (both sides conduct while the tail is off). The
-capacitance is measured at the read's own current, so it holds that charge too. The kick is
-what the amplifier adds itself while sae rises to half supply: its tail conducts while the
-isolation devices are still open, so it pulls the low line down, and the sae edge couples
-both lines up.
+The line that stays high, V_blb, carries no cell current. It moves by tens of mV all the same: the
+word line couples it up, the amplifier's latch pair passes a little of its charge to the falling
+line before sae, and the sae edge couples it up through the amplifier. The model takes its level
+at each of those instants from the timing deck, where the column reads in place.
 
 With constant currents and capacitances the first term is the familiar
 (VDD - V_trip) * C_rbl / (k * C_bl) * I_cell / I_replica_cell, and the second I_cell * t_d / C_bl."""
@@ -92,29 +92,6 @@ class Capacitance:
 
 
 @dataclass
-class Droop:
-    """Fall of the bitline that stays high against the voltage of the one that discharges
-    (ascending), from the charge the amplifier's latch pair passes between them before sae."""
-    volts: np.ndarray
-    droop: np.ndarray
-
-    def __call__(self, volts):
-        return float(np.interp(volts, self.volts, self.droop))
-
-
-@dataclass
-class Kick:
-    """Split that the amplifier adds while sae rises from its start to half supply, against the
-    split at the start (ascending), and the time of that part of the edge."""
-    splits: np.ndarray
-    added: np.ndarray
-    lead: float
-
-    def __call__(self, split):
-        return float(np.interp(split, self.splits, self.added))
-
-
-@dataclass
 class ReadPath:
     """Everything the split depends on at one supply of one corner."""
     vdd: float
@@ -126,8 +103,11 @@ class ReadPath:
     word_line: Edge         # wl15 at column 15
     replica_word_line: Edge
     t_d: float              # replica bitline at V_trip to sae at half supply, s
-    droop: Droop            # the high bitline's fall
-    kick: Kick              # the amplifier's own share while sae rises
+    start: float            # read bitline as the word line starts to rise, V
+    replica_start: float    # replica bitline as the replica word line starts to rise, V
+    high_cross: float       # the bitline that stays high, at the replica's crossing, V
+    high_done: float        # the same when done reaches half supply, V
+    high_sense: float       # the same when sae reaches half supply, V
 
 
 @dataclass
@@ -143,11 +123,12 @@ STEPS_PER_RISE = 40
 MAX_STEPS = 200000
 
 
-def discharge(vdd, capacitance, current, ramp, start, step, stop_when):
-    """Integrates C(V) dV/dt = -I(V, V_wl(t)) from VDD at `start` (Heun's method) until
-    stop_when(t, V) holds. Returns the times and voltages."""
-    times, volts = [start], [vdd]
-    time, volt = start, vdd
+def discharge(vdd, capacitance, current, ramp, start, step, stop_when, level=None):
+    """Integrates C(V) dV/dt = -I(V, V_wl(t)) from `level` (VDD unless given) at `start` (Heun's
+    method) until stop_when(t, V) holds. Returns the times and voltages."""
+    volt = vdd if level is None else level
+    time = start
+    times, volts = [time], [volt]
     for _ in range(MAX_STEPS):
         slope = -current(volt, ramp.voltage(time, vdd)) / capacitance(volt)
         guess = volt + step * slope
@@ -168,18 +149,18 @@ def read_split(path, cell=None, detector_delay=0.0):
     start = min(path.word_line.start, path.replica_word_line.start)
 
     replica_times, replica_volts = discharge(path.vdd, path.c_replica, path.replica, path.replica_word_line,
-                                             start, step, lambda time, volt: volt <= path.trip)
+                                             start, step, lambda time, volt: volt <= path.trip, path.replica_start)
     # crossing time by interpolation on the last step
     t_cross = float(np.interp(path.trip, replica_volts[-2:][::-1], replica_times[-2:][::-1]))
     t_sense = t_cross + path.t_d
     bitline_times, bitline_volts = discharge(path.vdd, path.c_bitline, cell, path.word_line, start, step,
-                                             lambda time, volt: time >= t_sense)
-    def split_at(time):
-        volts = float(np.interp(time, bitline_times, bitline_volts))
-        return path.vdd - path.droop(volts) - volts
+                                             lambda time, volt: time >= t_sense, path.start)
 
-    sensed = split_at(t_sense) + path.kick(split_at(t_sense - path.kick.lead))
-    return Split(sensed, split_at(t_cross), split_at(t_cross + detector_delay), t_cross, t_sense)
+    def low(time):
+        return float(np.interp(time, bitline_times, bitline_volts))
+
+    return Split(path.high_sense - low(t_sense), path.high_cross - low(t_cross),
+                 path.high_done - low(t_cross + detector_delay), t_cross, t_sense)
 
 
 def constant_current_split(vdd, trip, c_replica, c_bitline, k, i_cell, i_replica_cell, t_d):

@@ -13,7 +13,7 @@ VDD = 1.2
 C_BL = 24e-15
 C_RBL = 16e-15
 I_CELL = 60e-6
-I_REPLICA = 240e-6           # four cells of 60 uA
+I_REPLICA = 240e-6           # sixteen cells of 15 uA
 TRIP = 0.6
 T_D = 200e-12
 
@@ -33,11 +33,9 @@ def flat_capacitance(farads):
     return split.Capacitance(np.array([0.0, 1.4]), np.array([farads, farads]))
 
 
-def constant_path(c_bitline=C_BL, i_cell=I_CELL, kick=0.0):
-    no_droop = split.Droop(np.array([0.0, 1.4]), np.array([0.0, 0.0]))
-    flat_kick = split.Kick(np.array([0.0, 1.4]), np.array([kick, kick]), 50e-12)
+def constant_path(c_bitline=C_BL, i_cell=I_CELL, high=VDD):
     return split.ReadPath(VDD, flat_table(i_cell), flat_table(I_REPLICA), flat_capacitance(c_bitline),
-                          flat_capacitance(C_RBL), TRIP, fast_edge(), fast_edge(), T_D, no_droop, flat_kick)
+                          flat_capacitance(C_RBL), TRIP, fast_edge(), fast_edge(), T_D, VDD, VDD, VDD, VDD, high)
 
 
 # equations
@@ -67,11 +65,25 @@ def test_split_catches_halved_cell_current():
     assert split.read_split(constant_path(i_cell=I_CELL / 2)).split == pytest.approx(0.300, abs=0.003)
 
 
-def test_split_adds_kick_and_droop():
-    path = constant_path(kick=0.010)
+def test_split_takes_the_high_line_at_each_instant():
+    # the high line 10 mV up at sae only: the split at sae grows by 10 mV, the one at the detector not
+    path = constant_path(high=VDD + 0.010)
     assert split.read_split(path).split == pytest.approx(0.610, abs=0.003)
-    drooping = dataclasses.replace(path, droop=split.Droop(np.array([0.0, 1.4]), np.array([0.02, 0.02])))
-    assert split.read_split(drooping).split == pytest.approx(0.590, abs=0.003)
+    assert split.read_split(path).split_detector == pytest.approx(0.100, abs=0.002)
+    drooping = dataclasses.replace(path, high_cross=VDD - 0.02)
+    assert split.read_split(drooping).split_detector == pytest.approx(0.080, abs=0.002)
+
+
+def test_split_starting_levels():
+    # a replica that starts 60 mV higher reaches the trip 60 mV / (240 uA / 16 fF) = 4 ps later,
+    # and the read line falls 60 uA / 24 fF * 4 ps = 10 mV further
+    late = dataclasses.replace(constant_path(), replica_start=VDD + 0.06)
+    result = split.read_split(late)
+    assert result.t_cross - split.read_split(constant_path()).t_cross == pytest.approx(4e-12, abs=0.1e-12)
+    assert result.split == pytest.approx(0.610, abs=0.003)
+    # a read line that starts 30 mV lower than the high line ends 30 mV further apart
+    lower = dataclasses.replace(constant_path(), start=VDD - 0.03)
+    assert split.read_split(lower).split == pytest.approx(0.630, abs=0.003)
 
 
 def test_spread_sensitivities():
@@ -210,3 +222,76 @@ def test_column_wires():
     assert wires["pre_n"] == pytest.approx(1e-15)
     with pytest.raises(spice.SimulationError):
         blocks.column_wires(".subckt other sae\n.ends other\n")
+
+
+def timing_output(supply=1.2, cross=1.0e-9, sae=1.15e-9, high=(1.230, 1.246)):
+    """A timing deck's figures at one supply, edges 10 ps a level apart."""
+    key = f"{supply:.3f}".replace(".", "v")
+    found = {f"{key}_cross": cross, f"{key}_done": cross + 40e-12, f"{key}_sae": sae,
+             f"{key}_bl_start": 1.229, f"{key}_rbl_start": 1.217, f"{key}_high_cross": high[0],
+             f"{key}_high_done": high[0] + 0.002, f"{key}_high_sense": high[1]}
+    for offset, line in ((0.9e-9, "wl15"), (0.9e-9, "rwl"), (sae - 60e-12, "sae")):
+        for index, level in enumerate(blocks.EDGE_LEVELS):
+            found[f"{key}_{line}_{round(level * 100)}"] = offset + index * 10e-12
+    return found
+
+
+def test_edges_from_timing():
+    found = fit.edges(timing_output(), 1.2)
+    assert found["t_d"] == pytest.approx(150e-12)
+    assert found["detector_delay"] == pytest.approx(40e-12)
+    assert (found["high_cross"], found["high_done"], found["high_sense"]) == (1.230, 1.232, 1.246)
+    assert (found["start"], found["replica_start"]) == (1.229, 1.217)
+    assert found["word_line"].t50 == pytest.approx(0.95e-9)
+
+
+@pytest.mark.parametrize("change", ["missing", "low_start", "backwards"])
+def test_edges_from_timing_bad(change):
+    timing = timing_output()
+    if change == "missing":
+        del timing["1v200_high_sense"]
+    elif change == "low_start":
+        timing["1v200_bl_start"] = 0.6
+    else:
+        timing["1v200_wl15_50"] = 0.5e-9
+    with pytest.raises(spice.SimulationError):
+        fit.edges(timing, 1.2)
+
+
+def test_timing_deck_runs_the_read_benchs_circuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt column bl blb sae pre_n\n.ends column\n")
+    every = {f"{supply:.3f}": 2.0 for supply in blocks.supplies(1.2)}
+    (upper, upper_stop), (lower, lower_stop) = blocks.timing_schedules(1.2, every)
+    deck = blocks.timing_deck("header.spice", str(netlist), every, upper, upper_stop)
+    assert "\nxcolumn bl blb" in deck and "\nxwrite " in deck and "\nxsleep " in deck
+    # word 15 starts at 1, so the write of 0 flips it as in the read bench's third access
+    assert "v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0" in deck
+    assert "34n" not in deck and "vd_src d_src 0 0" in deck
+    # the corner's read is timed from its own edge at 10 ns, as the bench's fourth access, with
+    # the bench's largest step
+    assert "meas tran t_sae when v(sae)=$&half rise=1 td=1e-08" in deck
+    assert "vsupply vdd_src 0 pwl(0 1.2 1.6e-08 1.2 " in deck and "vio vdd_io 0 pwl(0 1.2 " in deck
+    assert "alterparam vdd = 1.2\nreset\ntran 0.5n 2.7e-08 0 1e-10" in deck
+    # below the corner's supply a run starts at its lowest supply and reads a 0 without a write
+    low = blocks.timing_deck("header.spice", str(netlist), every, lower, lower_stop)
+    assert "alterparam vdd = 0.6\nreset\ntran 0.5n" in low and " 0 1e-09\n" in low
+    assert "vsupply vdd_src 0 pwl(0 0.6 " in low and "vwe_src we_src 0 0\n" in low
+    assert "v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}" in low
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt column bl blb sae pre_n\nX0 xcell0_q xcell0_qb 0 0 nmos\n.ends column\n")
+    assert "v(xcolumn.xcell15_q)={vdd}" in blocks.timing_deck("header.spice", str(drawn), every, upper, upper_stop)
+
+
+def test_timing_schedules():
+    pace = {f"{supply:.3f}": 1.0 + (1.2 - supply) * 10 for supply in blocks.supplies(1.08)}
+    (upper, _), (lower, stop) = blocks.timing_schedules(1.08, pace)
+    assert upper[0] == (0.0, 1.08, 1.0, blocks.CYCLE) and [entry[1] for entry in upper] == [1.08, 1.32]
+    # the supply only rises inside a run
+    assert [entry[1] for entry in lower] == [0.6, 0.7, 0.8, 1.0]
+    assert all(later[0] > earlier[0] for earlier, later in zip(lower, lower[1:]))
+    start, supply, scale, cycle = lower[-1]
+    assert scale == pytest.approx(3.0) and cycle == blocks.READ_CYCLE
+    assert stop - start == pytest.approx(blocks.READ_CYCLE[-1] * 3.0)
+    # at the highest corner supply the first run holds the corner alone
+    assert [entry[1] for entry in blocks.timing_schedules(1.32, pace)[0][0]] == [1.32]
