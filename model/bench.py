@@ -38,25 +38,16 @@ def sampled_offsets(header, netlist, folder, supply, c_bitline):
     """Offset of each sampled amplifier by bisection on the split: the split at which its
     decision turns from bl low to blb low. The same seed draws the same mismatch in every run."""
     count = blocks.AMPLIFIER_SAMPLES
-    low = np.full(count, -OFFSET_RANGE)
-    high = np.full(count, OFFSET_RANGE)
-
-    def decisions(splits, name):
-        output = spice.run(blocks.offset_deck(header, netlist, supply, c_bitline, list(splits)), folder, name)
-        found = spice.values(output, "decision")
-        result = []
-        for index in range(count):
-            out, outb = found.get(f"_{index}"), found.get(f"b_{index}")
-            if out is None or outb is None or abs(out - outb) < supply / 2:
-                raise spice.SimulationError(f"{name}: amplifier {index} did not resolve")
-            result.append(out > outb)
-        return np.array(result)
-
-    for step in range(OFFSET_STEPS):
-        middle = (low + high) / 2
-        blb_low = decisions(middle, f"offset_{step}")
-        high = np.where(blb_low, middle, high)
-        low = np.where(blb_low, low, middle)
+    output = spice.run(blocks.offset_deck(header, netlist, supply, c_bitline, count, OFFSET_RANGE, OFFSET_STEPS),
+                       folder, "offset")
+    found = spice.values(output, "offset_")
+    if found.get("unresolved") != 0:
+        raise spice.SimulationError(f"offset: {found.get('unresolved', 'an unknown number of')} decisions did not resolve")
+    try:
+        low = np.array([found[f"low_{index}"] for index in range(count)])
+        high = np.array([found[f"high_{index}"] for index in range(count)])
+    except KeyError as error:
+        raise spice.SimulationError(f"offset: interval {error} not printed") from error
     # a copy whose interval still touches an end of the range was never decided inside it
     if np.any(low <= -OFFSET_RANGE) or np.any(high >= OFFSET_RANGE):
         raise spice.SimulationError(f"an amplifier offset lies beyond {OFFSET_RANGE * 1000:.0f} mV")

@@ -245,8 +245,9 @@ READ_CYCLE = (None, None, None, None, 0.5e-9, 1.5e-9, 3.5e-9)
 INPUT_EDGE = 50e-12
 
 # largest step of a run that starts below the corner's supply, whose cycles all last several ns;
-# at ss_cold its edges moved by 1% against a 0.13 ns step, for half the CPU
-LOW_RUN_STEP = 1e-9
+# at ss_cold its edges moved by 1% against a 0.13 ns step, for half the CPU, and a 1 ns step
+# stalled on vdd at fs_hot
+LOW_RUN_STEP = 0.25e-9
 
 # time over which the timing deck moves from one supply to the next, and then waits
 SUPPLY_RAMP = 2e-9
@@ -363,32 +364,51 @@ def timing_deck(header, netlist, thresholds, schedule, stop):
     return "\n".join(lines)
 
 
-def offset_deck(header, netlist, supply, c_bitline, splits):
-    """One decision of each sampled sense amplifier, with the split given for each copy: the
-    copy's bl at VDD and its blb at VDD minus the split where it is positive, and the other way
-    round where it is negative. The bitlines are held by the kit's resistors through the sense
-    edge, which reaches every copy from one kit buffer like the control's driver."""
-    lines = [opening("sense amplifier decisions, mismatch samples", header, netlist)]
+def offset_deck(header, netlist, supply, c_bitline, count, span, steps):
+    """Offset of each of `count` sampled sense amplifiers by bisection on the split, in one run so
+    that the kit and the netlist are read once: at each step every copy decides on the middle of
+    its interval, its bl at VDD and its blb at VDD minus the split where that is positive, and the
+    other way round where it is negative. The bitlines are held by the kit's resistors through
+    the sense edge, which reaches every copy from one kit buffer like the control's driver. The
+    run prints each copy's final interval and the number of decisions that did not resolve."""
+    lines = [opening("sense amplifier offsets by bisection, mismatch samples", header, netlist)]
     lines += ["vsupply vdd 0 {vdd}",
               "vsae_src sae_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
               "xdrv_sae sae sae_src vdd 0 sg13g2_buf_4"]
-    for index, split in enumerate(splits):
-        bl_level = f"{{vdd + {min(split, 0.0):.6f}}}"
-        blb_level = f"{{vdd - {max(split, 0.0):.6f}}}"
-        lines += [f"vbl{index} bl_src{index} 0 {bl_level}",
-                  f"vblb{index} blb_src{index} 0 {blb_level}",
+    for index in range(count):
+        lines += [f"vbl{index} bl_src{index} 0 {{vdd}}",
+                  f"vblb{index} blb_src{index} 0 {{vdd}}",
                   f"xbl_res{index} bl_src{index} bl{index} Rparasitic r=2k",
                   f"xblb_res{index} blb_src{index} blb{index} Rparasitic r=2k",
                   f"xbl_cap{index} bl{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
                   f"xblb_cap{index} blb{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
                   f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp"]
-    lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "tran 10p 2n"]
-    for index in range(len(splits)):
-        lines += [f"meas tran out{index} find v(out{index}) at=1.9n",
-                  f"meas tran outb{index} find v(outb{index}) at=1.9n",
-                  f"echo decision_{index} = $&out{index}",
-                  f"echo decisionb_{index} = $&outb{index}"]
-    lines += [".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "set unresolved = 0"]
+    # the intervals live in variables, because each analysis makes a new plot of vectors
+    lines += [f"set low{index} = {-span} high{index} = {span}".replace(f" high{index}", f"\nset high{index}")
+              for index in range(count)]
+    for _ in range(steps):
+        for index in range(count):
+            lines += [f"let middle = ($low{index} + $high{index}) / 2",
+                      f"let level = {supply} + (middle - abs(middle)) / 2",
+                      f"alter vbl{index} dc = $&level",
+                      f"let level = {supply} - (middle + abs(middle)) / 2",
+                      f"alter vblb{index} dc = $&level",
+                      f"set middle{index} = $&middle"]
+        lines.append("tran 10p 2n")
+        for index in range(count):
+            lines += [f"meas tran out{index} find v(out{index}) at=1.9n",
+                      f"meas tran outb{index} find v(outb{index}) at=1.9n",
+                      f"let blb_low = out{index} gt outb{index}",
+                      f"let missed = $unresolved + (abs(out{index} - outb{index}) lt {supply / 2})",
+                      "set unresolved = $&missed",
+                      f"let bound = blb_low * $middle{index} + (1 - blb_low) * $high{index}",
+                      f"set high{index} = $&bound",
+                      f"let bound = blb_low * $low{index} + (1 - blb_low) * $middle{index}",
+                      f"set low{index} = $&bound"]
+    for index in range(count):
+        lines += [f"echo offset_low_{index} = $low{index}", f"echo offset_high_{index} = $high{index}"]
+    lines += ["echo offset_unresolved = $unresolved", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

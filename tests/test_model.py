@@ -275,7 +275,7 @@ def test_timing_deck_runs_the_read_benchs_circuit(tmp_path):
     assert "alterparam vdd = 1.2\nreset\ntran 0.5n 2.7e-08 0 1e-10" in deck
     # below the corner's supply a run starts at its lowest supply and reads a 0 without a write
     low = blocks.timing_deck("header.spice", str(netlist), every, lower, lower_stop)
-    assert "alterparam vdd = 0.6\nreset\ntran 0.5n" in low and " 0 1e-09\n" in low
+    assert "alterparam vdd = 0.6\nreset\ntran 0.5n" in low and " 0 2.5e-10\n" in low
     assert "vsupply vdd_src 0 pwl(0 0.6 " in low and "vwe_src we_src 0 0\n" in low
     assert "v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}" in low
     drawn = tmp_path / "drawn.spice"
@@ -295,3 +295,12 @@ def test_timing_schedules():
     assert stop - start == pytest.approx(blocks.READ_CYCLE[-1] * 3.0)
     # at the highest corner supply the first run holds the corner alone
     assert [entry[1] for entry in blocks.timing_schedules(1.32, pace)[0][0]] == [1.32]
+
+
+def test_offset_deck_bisects_in_one_run():
+    deck = blocks.offset_deck("header.spice", "cells.spice", 1.2, 20e-15, 3, 0.048, 5)
+    assert deck.count("\ntran 10p 2n") == 5 and deck.count("\nxsense") == 3
+    # a positive middle lowers blb, a negative one lowers bl
+    assert "let level = 1.2 + (middle - abs(middle)) / 2\nalter vbl0 dc = $&level" in deck
+    assert "let level = 1.2 - (middle + abs(middle)) / 2\nalter vblb0 dc = $&level" in deck
+    assert "set low2 = -0.048\nset high2 = 0.048" in deck and "echo offset_unresolved = $unresolved" in deck
