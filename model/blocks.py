@@ -192,15 +192,21 @@ def bitline_deck(header, netlist, corner_vdd, amps):
 
 
 def replica_line_deck(header, netlist, supply, amps):
-    """Capacitance of the replica bitline against its voltage: the replica with its wire and the
-    sleep control's sense input, discharged from VDD by a constant current equal to the nominal
-    replica current, at one supply. Nothing on it conducts, so one rate serves every supply.
-    Sixteen cells take the line down in a few tens of ps, so the sink turns on within 1 ps and
-    the run is sampled finely, or the top of the swing would be lost in the sink's own edge."""
+    """Capacitance of the replica bitline against its voltage: the replica with its wire, the
+    sleep control's sense input and the control's gates on done, discharged from VDD by a
+    constant current equal to the nominal replica current, at one supply. Nothing on it
+    conducts, so one rate serves every supply. Sixteen cells take the line down in a few tens
+    of ps, so the sink turns on within 1 ps and the run is sampled finely, or the top of the
+    swing would be lost in the sink's own edge."""
     lines = [opening("replica bitline capacitance", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
               "xreplica low high rbl done high high 0 replica", RBL_WIRE.format(node="rbl"),
-              "xsleep low high low done high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
+              "xsleep low high low low high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
+              # the control's gates on done: done latch, sae gate and write timer
+              "xdone_load_n 0 done 0 0 sg13_lv_nmos w=7.5u l=0.13u",
+              "xdone_load_p high done high high sg13_lv_pmos w=1.05u l=0.13u",
+              "xdone_timer_n 0 done 0 0 sg13_lv_nmos w=0.15u l=0.50u",
+              "xdone_timer_p high done high high sg13_lv_pmos w=0.30u l=0.50u",
               f"isink rbl 0 pwl(0 0 {REPLICA_SINK_START} 0 {REPLICA_SINK_START + 1e-12} {amps:.6g})"]
     lines += ic_lines(SLEEP_AWAKE + [("rbl", "{vdd}")])
     stop = REPLICA_SINK_START + 60e-15 * supply * 0.95 / amps
