@@ -120,9 +120,9 @@ def main():
     spice.run(blocks.replica_line_deck(header, netlist, corner_vdd, replica_amps), folder, "replica_line")
     c_replica = fit.replica_line(folder, corner_vdd, replica_amps)
 
-    # edges of a read after a write on the read bench's circuit, at the bench's own pace at the
-    # corner's supply; elsewhere the cycle stretches as a gate delay, C V / I, with the cell's
-    # current, and a run too short for an edge is repeated once, three times as long
+    # edges of the read bench's own read after a write at the corner's supply, and of reads at the
+    # other supplies, whose cycle stretches as a gate delay, C V / I, with the cell's current; a
+    # run too short for an edge is repeated once, three times as long
     reference = nominal[corner_vdd][0](corner_vdd, corner_vdd)
     pace = {fit.tag(supply): max(1.0, float(reference / nominal[supply][0](supply, supply)) * supply / corner_vdd)
             for supply in supplies}

@@ -60,31 +60,6 @@ def column_node(netlist_text, cell, net):
     return f"xcol.xcell{cell}{'_' if drawn else '.'}{net}"
 
 
-def column_wires(netlist_text, nets=("sae", "pre_n")):
-    """Extracted capacitance on each named net of the column (every capacitor of the column's
-    subcircuit with the net on a terminal), zero where the column is a schematic."""
-    match = re.search(r"^\.subckt column .*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    totals = {net: 0.0 for net in nets}
-    if match is None:
-        raise spice.SimulationError("netlist: no column subcircuit")
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "cC":
-            value = spice_value(fields[3])
-            for net in nets:
-                if net in fields[1:3]:
-                    totals[net] += value
-    return totals
-
-
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
 def opening(title, header, netlist):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", STDCELLS, ""])
 
@@ -354,7 +329,7 @@ def timing_deck(header, netlist, thresholds, schedule, stop):
                   f"meas tran t_sae when v(sae)=$&half rise=1 {after}"]
         for edge in ("cross", "done", "sae"):
             lines.append(f"echo timing_{key}_{edge} = $&t_{edge}")
-        for line in ("wl15", "rwl", "sae"):
+        for line in ("wl15", "rwl"):
             for level in EDGE_LEVELS:
                 name = f"t_{line}_{round(level * 100)}"
                 lines += [f"unlet {name}", f"meas tran {name} when v({line})={level * supply:.5f} rise=1 {after}",

@@ -90,7 +90,7 @@ def replica_line(folder, supply, amps):
 
 
 def edges(timing, supply):
-    """Word line edges, t_d, the detector's own delay, the sae edge, the lines' starting levels
+    """Word line edges, t_d, the detector's own delay, the lines' starting levels
     and the high bitline's level at the crossing, at done and at sae, from the timing deck at
     one supply."""
     key = tag(supply).replace(".", "v")
@@ -113,7 +113,7 @@ def edges(timing, supply):
     for name, level in lines.items():
         if not 0.9 * supply < level < 1.2 * supply:
             raise spice.SimulationError(f"timing at {supply} V: {name} is {level} V, not near the rail")
-    return {"word_line": line("wl15"), "replica_word_line": line("rwl"), "sae": line("sae"),
+    return {"word_line": line("wl15"), "replica_word_line": line("rwl"),
             "t_d": value("sae") - value("cross"), "detector_delay": value("done") - value("cross"),
             "cross": value("cross"), "start": lines["bl_start"], "replica_start": lines["rbl_start"],
             "high_cross": lines["high_cross"], "high_done": lines["high_done"], "high_sense": lines["high_sense"]}

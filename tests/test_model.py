@@ -214,16 +214,6 @@ def test_mismatch_header():
         blocks.mismatch_header(".lib /kit/cornerRES.lib res_wcs\n")
 
 
-def test_column_wires():
-    netlist = (".subckt column bl blb sae pre_n\nCw0 bl sae 2f\nCw1 sae 0 3.5e-15\nCw2 pre_n bl 1f\n.ends column\n"
-               ".subckt other sae\nCw9 sae 0 100f\n.ends other\n")
-    wires = blocks.column_wires(netlist)
-    assert wires["sae"] == pytest.approx(5.5e-15)
-    assert wires["pre_n"] == pytest.approx(1e-15)
-    with pytest.raises(spice.SimulationError):
-        blocks.column_wires(".subckt other sae\n.ends other\n")
-
-
 def timing_output(supply=1.2, cross=1.0e-9, sae=1.15e-9, high=(1.230, 1.246)):
     """A timing deck's figures at one supply, edges 10 ps a level apart."""
     key = f"{supply:.3f}".replace(".", "v")
