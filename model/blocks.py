@@ -1,4 +1,5 @@
-"""Block decks of the model: each block of the read path simulated alone at one corner.
+"""Block decks of the model: the blocks of the read path at one corner, each alone, and for the
+timing together in the read bench's own circuit.
 
 Every deck includes the corner's header and the netlist that signoff hands the bench, so the
 column is its extraction wherever it is drawn."""
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from . import spice
 
+ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # supplies of the read-failure curve, with the corner's own supply added
@@ -24,6 +26,9 @@ WORD_LINE_LEVELS = 10
 
 # shares of the supply at which the word line edges are taken
 EDGE_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
+
+# start of the replica bitline's sink
+REPLICA_SINK_START = 0.1e-9
 
 # replica bitline wire, as the read bench loads it
 RBL_WIRE = "xrbl_wire {node} 0 cparasitic c={{9.7e-15/cap_cpara}}"
@@ -53,31 +58,6 @@ def column_node(netlist_text, cell, net):
     """A storage node of the column: the extraction names xcell3/q xcell3_q."""
     drawn = re.search(rf"\bxcell{cell}_{net}\b", netlist_text) is not None
     return f"xcol.xcell{cell}{'_' if drawn else '.'}{net}"
-
-
-def column_wires(netlist_text, nets=("sae", "pre_n")):
-    """Extracted capacitance on each named net of the column (every capacitor of the column's
-    subcircuit with the net on a terminal), zero where the column is a schematic."""
-    match = re.search(r"^\.subckt column .*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    totals = {net: 0.0 for net in nets}
-    if match is None:
-        raise spice.SimulationError("netlist: no column subcircuit")
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "cC":
-            value = spice_value(fields[3])
-            for net in nets:
-                if net in fields[1:3]:
-                    totals[net] += value
-    return totals
-
-
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 def opening(title, header, netlist):
@@ -167,7 +147,7 @@ def bitline_deck(header, netlist, corner_vdd, amps):
     sense enable (word lines low, precharge off, amplifier isolation open, write driver idle),
     discharged from VDD by a constant current equal to the nominal read current at that supply.
     The rate matters, because before sae the amplifier's latch pair passes charge from blb to
-    bl, so the capacitance is taken at the read's own current and the droop of blb with it."""
+    bl, so the capacitance is taken at the read's own current."""
     netlist_text = Path(netlist).read_text()
     lines = [opening("bitline capacitance at the read current", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
@@ -181,165 +161,235 @@ def bitline_deck(header, netlist, corner_vdd, amps):
         # long enough for the line to fall to a tenth of the supply
         stop = 0.1e-9 + 40e-15 * supply * 0.95 / amps[key]
         lines += [f"alterparam vdd = {supply}", f"alterparam sink = {amps[key]:.6g}", "reset",
-                  f"tran {stop / 400:.4g} {stop:.4g}", f"wrdata bitline_{key}.txt v(bl) v(blb)"]
+                  f"tran {stop / 400:.4g} {stop:.4g}", f"wrdata bitline_{key}.txt v(bl)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def replica_line_deck(header, netlist, supply, amps):
-    """Capacitance of the replica bitline against its voltage: the replica with its wire and the
-    sleep control's sense input, discharged from VDD by a constant current equal to the nominal
-    replica current, at one supply. Nothing on it conducts, so one rate serves every supply."""
+    """Capacitance of the replica bitline against its voltage: the replica with its wire, the
+    sleep control's sense input and the control's gates on done, discharged from VDD by a
+    constant current equal to the nominal replica current, at one supply. Nothing on it
+    conducts, so one rate serves every supply. Sixteen cells take the line down in a few tens
+    of ps, so the sink turns on within 1 ps and the run is sampled finely, or the top of the
+    swing would be lost in the sink's own edge."""
     lines = [opening("replica bitline capacitance", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
               "xreplica low high rbl done high high 0 replica", RBL_WIRE.format(node="rbl"),
-              "xsleep low high low done high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
-              f"isink rbl 0 pwl(0 0 0.1n 0 0.11n {amps:.6g})"]
+              "xsleep low high low low high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
+              # the control's gates on done: done latch, sae gate and write timer
+              "xdone_load_n 0 done 0 0 sg13_lv_nmos w=7.5u l=0.13u",
+              "xdone_load_p high done high high sg13_lv_pmos w=1.05u l=0.13u",
+              "xdone_timer_n 0 done 0 0 sg13_lv_nmos w=0.15u l=0.50u",
+              "xdone_timer_p high done high high sg13_lv_pmos w=0.30u l=0.50u",
+              f"isink rbl 0 pwl(0 0 {REPLICA_SINK_START} 0 {REPLICA_SINK_START + 1e-12} {amps:.6g})"]
     lines += ic_lines(SLEEP_AWAKE + [("rbl", "{vdd}")])
-    stop = 0.1e-9 + 60e-15 * supply * 0.95 / amps
+    stop = REPLICA_SINK_START + 60e-15 * supply * 0.95 / amps
     lines += [".option reltol=1e-3 rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-              f"alterparam vdd = {supply}", "reset", f"tran {stop / 400:.4g} {stop:.4g}",
+              f"alterparam vdd = {supply}", "reset", f"tran {stop / 1000:.4g} {stop:.4g}",
               "wrdata replica_line.txt v(rbl)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def timing_deck(header, netlist, corner_vdd, thresholds, slowness, stretch=1.0):
-    """Word line and replica word line edges, replica discharge and sense enable of one read of
-    word 15, from the blocks of the read path that time it: sleep control, header, control, row
-    decoder and replica, driven as in the read bench. The column, the write driver and the
-    output latch are left out and stand as their gate loads, so the bitlines play no part: with
-    sixteen columns, 16 access gate pairs and 22.4 fF of wire on word line 15, sixteen
-    amplifiers on sae, sixteen precharges on pre_n, write drivers and output latches."""
-    wires = column_wires(Path(netlist).read_text())
-    lines = [opening("read timing of sleep control, control, decoder and replica", header, netlist)]
-    lines += [
-        "vsupply vdd_src 0 {vdd}",
-        "xsupply_r vdd_src vdd Rparasitic r=2",
-        "vio vdd_io 0 {vdd}",
-        "vclk_src clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
-        "vhigh_src high_src 0 {vdd}",
-        "vlow_src low_src 0 0",
-        "xdrv_clk clk clk_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_we we low_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_ce ce high_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_a a15 high_src vdd_io 0 sg13g2_buf_1",
-        "xdrv_sleep sleep low_src vdd_io 0 sg13g2_buf_1",
-        "xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control",
-        "xheader small_n big_n vclamp vvdd vdd 0 header",
-        "xcontrol act we a15 a15 a15 a15 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control",
-        "xdecoder al0 al1 al2 al3 wl_en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder",
-        "xreplica rwl pre_n rbl done vvdd vdd 0 replica",
-        RBL_WIRE.format(node="rbl"),
-        "xwl_load 0 wl15 0 0 sg13_lv_nmos w=9.92u l=0.13u",
-        "xwl_wire wl15 0 cparasitic c={22.4e-15/cap_cpara}",
-        "xrwl_load 0 rwl 0 0 sg13_lv_nmos w=2.51u l=0.13u",
-        "xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}",
-        "xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=20.8u l=0.13u",
-        "xwr_load 0 wr_en 0 0 sg13_lv_nmos w=38.4u l=0.13u",
-        "xsae_load_n 0 sae 0 0 sg13_lv_nmos w=24.0u l=0.13u",
-        "xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.6u l=0.13u",
-        "xhold_load_n 0 hold 0 0 sg13_lv_nmos w=2.4u l=0.13u",
-        "xhold_load_p vvdd hold vvdd vdd sg13_lv_pmos w=4.8u l=0.13u",
-        "xholdn_load_n 0 hold_n 0 0 sg13_lv_nmos w=3.2u l=0.13u",
-        "xholdn_load_p vvdd hold_n vvdd vdd sg13_lv_pmos w=2.4u l=0.13u",
-        "xsaen_load_n 0 sae_n 0 0 sg13_lv_nmos w=9.6u l=0.13u",
-        "xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=28.8u l=0.13u",
-        "* the drawn column's own wiring on sae and pre_n, nominal as its extraction",
-        f"xsae_wire sae 0 cparasitic c={{{wires['sae']:.4g}/cap_cpara}}",
-        f"xpre_wire pre_n 0 cparasitic c={{{wires['pre_n']:.4g}/cap_cpara}}",
-        "* awake and idle, as in the read bench",
-    ]
-    lines += ic_lines(SLEEP_AWAKE + [("vvdd", "{vdd}"), ("rbl", "{vdd}"), ("sae_n", "{vdd}")])
-    lines += [".option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12"]
-    lines += [".control", "set num_threads=1"]
-    for supply in supplies(corner_vdd):
-        tag = f"{supply:.3f}"
-        # The access slows with the cell's drive, so the run is sized by the cell current.
-        stop = stretch * 3e-9 * max(1.0, slowness[tag])
-        lines += [f"alterparam vdd = {supply}", "reset", f"tran {stop / 400:.4g} {stop:.4g}",
-                  f"let half = {supply / 2}",
-                  f"let trip = {thresholds[tag]}",
+def drawn_column(netlist_text):
+    """True where the column is its extraction, whose storage nodes are named xcell3_q."""
+    return re.search(r"\bxcell0_q\b", netlist_text) is not None
+
+
+def read_bench_circuit(netlist_text):
+    """The read bench's circuit, its start states and its numerical options, without its title,
+    includes, stimulus, saves, analysis and measures. The storage nodes of the column take the
+    extraction's names where the column is drawn."""
+    lines = (ROOT / "benches" / "read.sp").read_text().splitlines()
+    kept = []
+    for line in lines[1:]:
+        lowered = line.lower()
+        if lowered.startswith(".tran") or lowered.startswith(".control"):
+            break
+        if lowered.startswith((".include", ".save")) or lowered.split()[:1] in (["vclk_src"], ["vwe_src"], ["vd_src"]):
+            continue
+        kept.append(line)
+    if not any(line.startswith("xcolumn ") for line in kept) or not any(line.startswith(".ic") for line in kept):
+        raise spice.SimulationError("read bench: its column or start states were not found")
+    body = "\n".join(kept)
+    if drawn_column(netlist_text):
+        body = re.sub(r"xcolumn\.xcell(\d+)\.(qb?)\b", r"xcolumn.xcell\1_\2", body)
+    return body
+
+
+# times of the timing deck's accesses (s): write enable up, write edge, clock low, write enable
+# down, read edge, clock low, end. The corner's supply has the read bench's write and read. The
+# other supplies have a read alone, which halves their cost, in a cycle that leaves the read
+# three paces to settle.
+CYCLE = (0.5e-9, 2e-9, 6e-9, 7e-9, 10e-9, 14e-9, 16e-9)
+READ_CYCLE = (None, None, None, None, 0.5e-9, 1.5e-9, 3.5e-9)
+INPUT_EDGE = 50e-12
+
+# largest step of a run that starts below the corner's supply, whose cycles all last several ns;
+# at ss_cold its edges moved by 1% against a 0.13 ns step, for half the CPU, and a 1 ns step
+# stalled on vdd at fs_hot
+LOW_RUN_STEP = 0.25e-9
+
+# time over which the timing deck moves from one supply to the next, and then waits
+SUPPLY_RAMP = 2e-9
+SUPPLY_SETTLE = 1e-9
+
+
+def timing_schedules(corner_vdd, pace):
+    """Start time, supply, pace and cycle of each access of the two timing runs. The
+    first starts at the corner's supply from the start states, exactly as the read bench, and
+    goes on to the supplies above it. The second starts at the lowest supply and climbs to the
+    highest one below the corner's. The supply only ever rises inside a run, because a falling
+    one would leave the gated rail above it, with nothing but leakage to bring it down."""
+    corner = round(corner_vdd, 3)
+    upper = [corner] + [supply for supply in supplies(corner_vdd) if supply > corner]
+    lower = [supply for supply in supplies(corner_vdd) if supply < corner]
+    schedules = []
+    for part in (upper, lower):
+        if not part:
+            continue
+        schedule, time = [], 0.0
+        for supply in part:
+            scale, cycle = (1.0, CYCLE) if supply == corner else (pace[f"{supply:.3f}"], READ_CYCLE)
+            if schedule:
+                time += SUPPLY_RAMP + SUPPLY_SETTLE * scale
+            schedule.append((time, supply, scale, cycle))
+            time += cycle[-1] * scale
+        schedules.append((schedule, time))
+    return schedules
+
+
+def _supply_points(schedule):
+    points = [(0.0, schedule[0][1])]
+    for (start, supply, scale, _), previous in zip(schedule[1:], schedule):
+        ramp_start = previous[0] + previous[3][-1] * previous[2]
+        points += [(ramp_start, previous[1]), (ramp_start + SUPPLY_RAMP, supply)]
+    return points
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+def timing_deck(header, netlist, thresholds, schedule, stop):
+    """Word line and replica word line edges, replica discharge and sense enable of reads of
+    word 15 on the read bench's own circuit: the column in place, the write driver, the output
+    latch, the sleep control and header, and the same loads. The read bench times its fourth
+    access, a read of 0 after a write of 0 over a 1, so in a run that starts at the corner's
+    supply word 15 starts at 1 and is written and read in the bench's 8 ns cycle. A run then
+    moves the supply up to each of the next supplies of its schedule and reads again there,
+    stretched by the supply's pace, because a start from the operating point costs as much as
+    an access. Besides the edges the deck gives the bitlines' level as the word line starts to
+    rise, lifted above the rail by the precharge gates' coupling, and the level of the high
+    bitline, which the cell leaves alone, at the replica's crossing, at done and at sae."""
+    netlist_text = Path(netlist).read_text()
+    circuit = read_bench_circuit(netlist_text)
+    bench_start = schedule[0][3] == CYCLE
+    if bench_start:
+        separator = "_" if drawn_column(netlist_text) else "."
+        cell, cell_bar = f"xcolumn.xcell15{separator}q", f"xcolumn.xcell15{separator}qb"
+        flipped = f"v({cell})={{vdd}} v({cell_bar})=0"
+        circuit, count = re.subn(rf"v\({re.escape(cell)}\)=0 v\({re.escape(cell_bar)}\)={{vdd}}", flipped, circuit)
+        if count != 1:
+            raise spice.SimulationError("read bench: the start state of the cell under test was not found")
+
+    # the supplies follow the schedule
+    rail = _pwl(_supply_points(schedule))
+    for source in ("vsupply vdd_src", "vio vdd_io", "vhigh_src high_src"):
+        circuit, count = re.subn(rf"^{source} 0 {{vdd}}$", f"{source} 0 {rail}", circuit, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimulationError(f"read bench: source '{source}' not found at the supply")
+
+    # the bench's 50 ps input edges at every supply, only their times stretch
+    clock, write_enable = [(0.0, 0.0)], [(0.0, 0.0)]
+    for start, supply, scale, cycle in schedule:
+        we_up, write, clock_low, we_down, read, read_low, _ = (None if time is None else start + time * scale
+                                                               for time in cycle)
+        if write is not None:
+            clock += [(write, 0.0), (write + INPUT_EDGE, supply), (clock_low, supply), (clock_low + INPUT_EDGE, 0.0)]
+            write_enable += [(we_up, 0.0), (we_up + INPUT_EDGE, supply), (we_down, supply),
+                             (we_down + INPUT_EDGE, 0.0)]
+        clock += [(read, 0.0), (read + INPUT_EDGE, supply), (read_low, supply), (read_low + INPUT_EDGE, 0.0)]
+    lines = [opening("reads of word 15 on the read bench's circuit, timing", header, netlist), circuit,
+             f"vclk_src clk_src 0 {_pwl(clock)}",
+             f"vwe_src we_src 0 {_pwl(write_enable) if len(write_enable) > 1 else 0}", "vd_src d_src 0 0",
+             ".save v(wl15) v(rwl) v(rbl) v(done) v(sae) v(bl) v(blb)",
+             ".control", "set num_threads=1"]
+    # the start states at the first supply, and the bench's largest step where it starts as the bench
+    largest = 0.1e-9 if bench_start else LOW_RUN_STEP
+    lines += [f"alterparam vdd = {schedule[0][1]}", "reset", f"tran 0.5n {stop:.6g} 0 {largest:.4g}"]
+    for start, supply, scale, cycle in schedule:
+        key = f"{supply:.3f}".replace(".", "v")
+        after = f"td={start + cycle[4] * scale:.6g}"
+        lines += [f"let half = {supply / 2}",
+                  f"let trip = {thresholds[f'{supply:.3f}']}",
                   "unlet t_cross t_done t_sae",
-                  "meas tran t_cross when v(rbl)=$&trip fall=1",
-                  "meas tran t_done when v(done)=$&half rise=1",
-                  "meas tran t_sae when v(sae)=$&half rise=1"]
+                  f"meas tran t_cross when v(rbl)=$&trip fall=1 {after}",
+                  f"meas tran t_done when v(done)=$&half rise=1 {after}",
+                  f"meas tran t_sae when v(sae)=$&half rise=1 {after}"]
         for edge in ("cross", "done", "sae"):
-            lines.append(f"echo timing_{tag.replace('.', 'v')}_{edge} = $&t_{edge}")
-        for line in ("wl15", "rwl", "sae"):
+            lines.append(f"echo timing_{key}_{edge} = $&t_{edge}")
+        for line in ("wl15", "rwl"):
             for level in EDGE_LEVELS:
                 name = f"t_{line}_{round(level * 100)}"
-                lines += [f"unlet {name}", f"meas tran {name} when v({line})={level * supply:.5f} rise=1",
-                          f"echo timing_{tag.replace('.', 'v')}_{line}_{round(level * 100)} = $&{name}"]
+                lines += [f"unlet {name}", f"meas tran {name} when v({line})={level * supply:.5f} rise=1 {after}",
+                          f"echo timing_{key}_{line}_{round(level * 100)} = $&{name}"]
+        # levels as the word lines start, and of the high line at the crossing, at done and at sae
+        first = round(EDGE_LEVELS[0] * 100)
+        for name, line, at in (("bl_start", "bl", f"t_wl15_{first}"), ("rbl_start", "rbl", f"t_rwl_{first}"),
+                               ("high_cross", "blb", "t_cross"), ("high_done", "blb", "t_done"),
+                               ("high_sense", "blb", "t_sae")):
+            lines += [f"unlet {name}", f"meas tran {name} find v({line}) at=$&{at}",
+                      f"echo timing_{key}_{name} = $&{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def kick_deck(header, netlist, corner_vdd, c_bitline, sae_edges, splits):
-    """What the amplifier adds to the split while sae rises: both bitlines as their capacitance,
-    bl starting below blb by each given split and left floating, sae driven with its edge from
-    the timing deck through the kit's resistor. The tail conducts while the isolation devices
-    are still open, so the amplifier pulls the low line down, and the sae edge couples both
-    lines up through the isolation gates. One amplifier for each split."""
-    lines = [opening("sense amplifier kick on the bitlines during the sae edge", header, netlist)]
-    points = " ".join(f"{{ts{index}}} {{{level}*vdd}}" for index, level in enumerate(EDGE_LEVELS))
-    lines += ["vsupply vdd 0 {vdd}",
-              f"vsae_src sae_src 0 pwl(0 0 {{ts_start}} 0 {points} {{ts_end}} {{vdd}})",
-              "xsae_r sae_src sae Rparasitic r=10",
-              ".param cbl=20f " + " ".join(f"ts{index}=1n" for index in range(len(EDGE_LEVELS))) + " ts_start=0.5n ts_end=2n"]
-    states = []
-    for index, split in enumerate(splits):
-        lines += [f"xbl_cap{index} bl{index} 0 cparasitic c={{cbl/cap_cpara}}",
-                  f"xblb_cap{index} blb{index} 0 cparasitic c={{cbl/cap_cpara}}",
-                  f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp"]
-        states += [(f"bl{index}", f"{{vdd*{1 - split:.4f}}}"), (f"blb{index}", "{vdd}")]
-    lines += ic_lines(states)
-    lines += [".control", "set num_threads=1"]
-    for supply in supplies(corner_vdd):
-        key = f"{supply:.3f}"
-        edge = sae_edges[key]
-        # the sae edge starts where its first two levels extend to ground
-        start = edge[0] - EDGE_LEVELS[0] * (edge[1] - edge[0]) / (EDGE_LEVELS[1] - EDGE_LEVELS[0])
-        shift = 0.02e-9 - start
-        lines += [f"alterparam vdd = {supply}", f"alterparam cbl = {c_bitline[key]:.4g}",
-                  f"alterparam ts_start = {start + shift:.5g}", f"alterparam ts_end = {edge[-1] + shift + 0.5e-9:.5g}"]
-        lines += [f"alterparam ts{index} = {time + shift:.5g}" for index, time in enumerate(edge)]
-        half = edge[EDGE_LEVELS.index(0.5)] + shift
-        lines += ["reset", f"tran {half / 200:.4g} {half * 1.01:.4g}"]
-        for index in range(len(splits)):
-            lines += [f"meas tran high{index} find v(blb{index}) at={half:.5g}",
-                      f"meas tran low{index} find v(bl{index}) at={half:.5g}",
-                      f"let kick{index} = high{index} - low{index}",
-                      f"echo kick_{key.replace('.', 'v')}_{index} = $&kick{index}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def offset_deck(header, netlist, supply, c_bitline, splits):
-    """One decision of each sampled sense amplifier, with the split given for each copy: the
-    copy's bl at VDD and its blb at VDD minus the split where it is positive, and the other way
-    round where it is negative. The bitlines are held by the kit's resistors through the sense
-    edge, which reaches every copy from one kit buffer like the control's driver."""
-    lines = [opening("sense amplifier decisions, mismatch samples", header, netlist)]
+def offset_deck(header, netlist, supply, c_bitline, count, span, steps):
+    """Offset of each of `count` sampled sense amplifiers by bisection on the split, in one run so
+    that the kit and the netlist are read once: at each step every copy decides on the middle of
+    its interval, its bl at VDD and its blb at VDD minus the split where that is positive, and the
+    other way round where it is negative. The bitlines are held by the kit's resistors through
+    the sense edge, which reaches every copy from one kit buffer like the control's driver. The
+    run prints each copy's final interval and the number of decisions that did not resolve."""
+    lines = [opening("sense amplifier offsets by bisection, mismatch samples", header, netlist)]
     lines += ["vsupply vdd 0 {vdd}",
               "vsae_src sae_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
               "xdrv_sae sae sae_src vdd 0 sg13g2_buf_4"]
-    for index, split in enumerate(splits):
-        bl_level = f"{{vdd + {min(split, 0.0):.6f}}}"
-        blb_level = f"{{vdd - {max(split, 0.0):.6f}}}"
-        lines += [f"vbl{index} bl_src{index} 0 {bl_level}",
-                  f"vblb{index} blb_src{index} 0 {blb_level}",
+    for index in range(count):
+        lines += [f"vbl{index} bl_src{index} 0 {{vdd}}",
+                  f"vblb{index} blb_src{index} 0 {{vdd}}",
                   f"xbl_res{index} bl_src{index} bl{index} Rparasitic r=2k",
                   f"xblb_res{index} blb_src{index} blb{index} Rparasitic r=2k",
                   f"xbl_cap{index} bl{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
                   f"xblb_cap{index} blb{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
                   f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp"]
-    lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "tran 10p 2n"]
-    for index in range(len(splits)):
-        lines += [f"meas tran out{index} find v(out{index}) at=1.9n",
-                  f"meas tran outb{index} find v(outb{index}) at=1.9n",
-                  f"echo decision_{index} = $&out{index}",
-                  f"echo decisionb_{index} = $&outb{index}"]
-    lines += [".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "set unresolved = 0"]
+    # the intervals live in variables, because each analysis makes a new plot of vectors
+    lines += [f"set low{index} = {-span} high{index} = {span}".replace(f" high{index}", f"\nset high{index}")
+              for index in range(count)]
+    for _ in range(steps):
+        for index in range(count):
+            lines += [f"let middle = ($low{index} + $high{index}) / 2",
+                      f"let level = {supply} + (middle - abs(middle)) / 2",
+                      f"alter vbl{index} dc = $&level",
+                      f"let level = {supply} - (middle + abs(middle)) / 2",
+                      f"alter vblb{index} dc = $&level",
+                      f"set middle{index} = $&middle"]
+        lines.append("tran 10p 2n")
+        for index in range(count):
+            lines += [f"meas tran out{index} find v(out{index}) at=1.9n",
+                      f"meas tran outb{index} find v(outb{index}) at=1.9n",
+                      f"let blb_low = out{index} gt outb{index}",
+                      f"let missed = $unresolved + (abs(out{index} - outb{index}) lt {supply / 2})",
+                      "set unresolved = $&missed",
+                      f"let bound = blb_low * $middle{index} + (1 - blb_low) * $high{index}",
+                      f"set high{index} = $&bound",
+                      f"let bound = blb_low * $low{index} + (1 - blb_low) * $middle{index}",
+                      f"set low{index} = $&bound"]
+    for index in range(count):
+        lines += [f"echo offset_low_{index} = $low{index}", f"echo offset_high_{index} = $high{index}"]
+    lines += ["echo offset_unresolved = $unresolved", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
