@@ -146,7 +146,7 @@ def sleep_short_bench():
 
 # READY at tt from a run of this bench with clock_offset=1, and the delay of the clock buffer, so that
 # clock_offset is close to the edge's lead on READY at the pins
-READY_TT_NS = 3.19
+READY_TT_NS = 2.60
 CLOCK_BUFFER_NS = 0.07
 CLOCK_HIGH_NS = 2.5
 

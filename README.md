@@ -48,13 +48,16 @@ have captured. A write has its own, longer pulse: the latch is set by a write ti
 the write drivers hold their bitlines until the word lines are low, and precharge follows them.
 Q does not change on a write.
 
-SLEEP high is granted once no access is active and done has fallen, whatever CLK does: an edge
-claims the mutual exclusion only while it is armed, and it is disarmed as soon as its access
-starts and armed again only while CLK is low. READY falls, Q is isolated low, every word line
-is clamped, the header turns off and only then does an NMOS clamp pull VVDD to VSS. SLEEP low
-releases the clamp, turns on the small header stage and then the large one. READY rises on VDD
-only after VVDD and the replica bitline are both sensed high, plus four gate delays for the rest of
-the bitline restore. The clamps and the Q isolation are released with READY.
+SLEEP high is granted once no access is active and the last access is finished, whatever CLK
+does: an edge claims the mutual exclusion only while it is armed, and it is disarmed as soon as its
+access starts and armed again only while CLK is low. READY falls, Q is isolated low, every word
+line is clamped, the header turns off and only then does an NMOS clamp pull VVDD to VSS. SLEEP low
+releases the clamp and turns on the small header stage in one step, two gates after the grant
+falls. The precharge devices restore every bitline and the replica bitline, and once the replica
+bitline is sensed high, the large stage is switched on through a tapered driver, whose turn-on
+then carries only the rest of the restore. READY rises when the large stage's gate is low and the
+restore latch is set. The clamps and the Q isolation are released with READY, and an always-on
+inverter of READY holds sae low while the gated rail ramps.
 
 ## Ports
 
@@ -242,26 +245,28 @@ parameters come from block simulations that the `model` bench (`python3 -m model
 at the same corner, through the corner's header and the netlist that signoff hands it, so the
 column is its extraction. The bench then runs the read bench itself on nominal devices and prints
 the model's split, the transistors' split and their difference (`split_error_pct`, the row
-model_split). It writes its fitted parameters to `model_parameters.json` in its run folder and
+model_split), and the model's sae time after the word line against the transistors'
+(`sae_time_error_ps`, the row model_sae_time). The model takes the level of the high bitline from
+the timing run, because that line rises about 10 mV with the word line and 17 mV with the sae edge
+at tt, which no separate block run reproduced. It writes its fitted parameters to `model_parameters.json` in its run folder and
 predicts from that file alone.
 
 | Block run | What the model takes from it |
 |---|---|
 | one bitcell, each side, DC | read current against bitline and word line voltage |
-| the replica, DC | discharge current of its four cells, detector threshold (done at half supply) |
+| the replica, DC | discharge current of its sixteen cells, detector threshold (done at half supply) |
 | 24 bitcells read on each side and 12 replicas, each with its own mismatch draw | relative sigma of the cell current, of the replica current, and sigma of the threshold |
-| the column and a write driver under a constant current equal to the read current | bitline capacitance against voltage, and the droop of the bitline that stays high |
-| the replica with its wire and the sleep control's sense input | replica bitline capacitance |
-| sleep control, header, control, decoder and replica with the loads of sixteen columns | word line edges, detector delay, and t_d from the threshold crossing to sae |
-| 16 amplifiers with their own mismatch, bisected six times | offset sigma, at the corner's supply |
-| one amplifier on floating bitlines during the sae edge | the split that the amplifier adds itself (kick) |
+| the column and a write driver under a constant current equal to the read current | bitline capacitance against voltage |
+| the replica with its wire, the sleep control's sense input and the control's gates on done, under a 1 ps sink edge | replica bitline capacitance |
+| the read bench's own circuit: at the corner's supply a write then a read of word 15, as the bench's fourth access, then reads at the other supplies in two runs with the supply rising | word line and replica word line edges, t_d, the detector's delay, the bitlines' starting level, and the high bitline's level at the crossing, at done and at sae |
+| 16 amplifiers with their own mismatch, bisected six times in one run | offset sigma, at the corner's supply |
 | one amplifier at its decision point, .noise and .ac | input-referred noise over the gain's noise bandwidth, an estimate |
 
 The equations are in `model/split.py` and `model/failures.py`. Each bitline falls as
 C(V) dV/dt = -I(V, V_wl(t)), the read bitline through one cell and the replica bitline through
-its four, each from its own word line edge. The detector fires when the replica bitline crosses
-V_trip, and sae reaches half supply t_d later. The split at sae is V_blb - V_bl then, plus the
-kick. Its first term, at the threshold crossing, reduces to (VVDD - V_trip) C_rbl / (4 C_bl) for
+its sixteen, each from its own word line edge. The detector fires when the replica bitline crosses
+V_trip, and sae reaches half supply t_d later. The split at sae is V_blb - V_bl then, with V_blb
+from the timing run. Its first term, at the threshold crossing, reduces to (VVDD - V_trip) C_rbl / (16 C_bl) for
 constant currents, and the second to I_cell t_d / C_bl. Mismatch enters as the sigmas of the
 cell current, of the replica current and of V_trip, propagated by the split's derivatives, and a
 read fails when the split is below the amplifier's offset plus its noise:

@@ -8,6 +8,12 @@ PMOS header turns the periphery off while the array keeps its data on VDD, and t
 after wake is correct within 6.7 ns of SLEEP falling. A March C- self-test in SystemVerilog sits
 beside the macro and tests it at power-up and on request.
 
+Note that the tables and curves of this datasheet come from the first landing (the CI run of
+a9cf6b9) and were not rerun after the rework of the self-timing loop and the wake. That rework
+changed the split at sense enable (now about 300 to 400 mV on nominal devices), the wake (5.1 ns
+at ss_cold), the model's agreement and the read failure curve. The README's results hold the
+figures of the current tree.
+
 ## Block diagram
 
 ```
@@ -105,9 +111,10 @@ model with its parameters from that corner's block runs. The table was typed out
 
 The split is large at every corner because the bitline keeps falling at 2 to 3 mV/ps through
 the two gates from done to sae. At tt the split is 321 mV when done fires in the model and
-346 mV on transistors, and the rest comes in those two gates. The model's split is 8 to 11% below the transistors'
-at every corner, most of it from the last 60 ps before sae, where the sae edge lifts the high
-bitline and the amplifier starts to pull the low one.
+346 mV on transistors, and the rest comes in those two gates. The model's split was 8 to 11% below the
+transistors' at every corner. That was timing, not the sae edge: the model sensed 21.5 ps early at tt,
+because its timing run timed a first access without the column and its replica integration was
+6 ps early (doc/design_notes.md, Model).
 
 ## Read failures against supply
 

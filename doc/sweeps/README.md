@@ -8,12 +8,16 @@ printed. A run that ngspice aborted is marked void there, whatever its log print
 
 | File | Target | Bench | Corner | Swept | Result |
 |---|---|---|---|---|---|
-| ready_race_tt.txt | ready_sweep | ready_race | tt | first CLK edge after a long sleep, a read of word 15, from 0.99 ns before to 1.00 ns after READY | ignored whole at -0.99, -0.50, -0.18, 0.00 and 0.10 ns, taken whole at 0.20, 0.30, 0.50 and 1.00 ns, 0 partial errors and 0 bit errors at all 9 points |
-| sleep_race_tt.txt | race_sweep | sleep_race | tt | SLEEP from 1 ns before to 3 ns after the CLK of a write of word 15 | SLEEP won at -1, -0.2, 0, 0.05 and 0.07 ns, the write won at 0.1, 0.2, 0.3 and 3 ns, 0 bit errors at those 9 points. The run at 1 ns failed (timestep too small at 5.66 ns) and gave no value |
-| sleep_short_tt.txt | short_sweep | sleep_short | tt | SLEEP pulse of 0.45 to 3.5 ns, ending from 0.06 ns before to 2.98 ns after the grant | 0 bit errors and 0 read_sleep errors at all 7 points |
+| ready_race_tt.txt | ready_sweep | ready_race | tt | first CLK edge after a long sleep, a read of word 15, from 1.0 ns before to 1.0 ns after READY | ignored whole at -1.00 to 0.10 ns, taken whole at 0.20, 0.30, 0.50 and 1.00 ns, 0 partial errors and 0 bit errors at all 9 points |
+| sleep_race_tt.txt | race_sweep | sleep_race | tt | SLEEP from 1 ns before to 3 ns after the CLK of a write of word 15 | SLEEP won at -1, -0.2, 0, 0.05 and 0.07 ns, the write won at 0.1, 0.2, 0.3, 1 and 3 ns, 0 bit errors at all 10 points |
+| sleep_short_tt.txt | short_sweep | sleep_short | tt | SLEEP pulse of 0.45 to 3.5 ns, ending from 0.01 ns before to 3.02 ns after the grant | 0 bit errors and 0 read_sleep errors at all 7 points |
 | sleep_state.txt | sleep_state | sleep_state | tt, ff_hot | the whole macro asleep for 10 ms from idle, floating nodes at 1 us to 10 ms | see below |
-| vvdd_force_ff_hot.txt | vvdd_sweep | vvdd_force | ff_hot | VVDD forced from 0 to 1.32 V through 1 ohm with the header off | supply current of 1.08, 1.56, 10.7, 22.1, 38.9, 7.07, 1.03 and 0.71 uA at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.32 V |
-| wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1 and -0.2 ns SLEEP won and the bench printed 32 bit errors for the write that it expects. The run at 0 ns failed (timestep too small at 14.89 ns) and gave no value |
+| vvdd_force_ff_hot.txt | vvdd_sweep | vvdd_force | ff_hot | VVDD forced from 0 to 1.32 V through 1 ohm with the header off | supply current of 1.17, 1.22, 7.22, 13.0, 22.3, 4.14, 1.05 and 0.76 uA at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.32 V |
+| wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1, -0.2 and 0 ns SLEEP won and the bench printed 32 bit errors for the write that it expects |
+
+The records above were made by one `make sweeps` on the tree of the self-timing and wake rework
+(ready_sweep again after the bench's READY time was moved to 2.60 ns), 82 CPU minutes in all.
+Every run finished.
 
 ## First edge after wake
 
@@ -27,52 +31,47 @@ tell the two outcomes apart, so `act` is what catches an access that left Q at 0
 counts the second read, the 31 real cells at the end, READY, and a second edge that started no
 access. `late_edge_lost` is 1 where an edge 0.5 ns or more after READY was ignored.
 
-READY rose 2.11 to 2.13 ns after SLEEP fell. At tt the edge was ignored up to 0.10 ns after READY
-and taken from 0.20 ns, each time whole. A finer run of the same bench at 18 points from 0.11 to
-0.19 ns, outside this record, put the boundary between 0.1728 and 0.1742 ns at the pins, and none
-of its points gave a partial word. So an edge less than 0.5 ns after READY is not always ignored
-(at tt it is taken from 0.174 ns on), but it is never half taken. The other corners are not swept
-yet.
+READY rose 1.53 ns after SLEEP fell (2.59 to 2.60 ns into the run). At tt the edge was ignored up
+to 0.10 ns after READY and taken from 0.20 ns, each time whole, as on the first landing. A finer
+run of the first landing's bench put the boundary between 0.1728 and 0.1742 ns at the pins; it
+was not repeated for this record. An edge less than 0.5 ns after READY is not always ignored, but
+it is never half taken. The other corners are not swept.
 
 ## Sleep against a write
 
 sleep_race races SLEEP against the CLK of a write of word 15 on murrep_critical, then sleeps,
 wakes and reads word 15. `winner` is 1 where the write won. At tt SLEEP won up to an offset of
-0.07 ns (0.057 ns between the edges at the pins) and the write won from 0.1 ns (0.085 ns), which
-agrees with the earlier record. Where the write won, the grant came 2.26 to 2.43 ns after CLK at
-offsets of 0.1 to 0.3 ns, and 3.51 ns after it at 3 ns, once SLEEP had risen.
+0.07 ns (0.061 ns between the edges at the pins) and the write won from 0.1 ns (0.088 ns), as in
+the earlier records. Where the write won, the grant came 2.59 to 2.69 ns after CLK at offsets of
+0.1 to 1 ns, and 3.47 ns after it at 3 ns, once SLEEP had risen.
 
 The wake bench runs the same race on the whole macro, with CLK held high after the write. Where
-the write won, VVDD fell below a tenth of VDD 6.34 to 7.59 ns after the edge. Note that the bench
+the write won, VVDD fell below a tenth of VDD 5.29 to 6.19 ns after the edge. Note that the bench
 compares word 15 with the written data at every offset, so where SLEEP wins it counts the absent
-write as errors. At -1 and -0.2 ns `winner` is 0, and the 32 errors are exactly the 16 bits of Q
-and the 16 cells of word 15 holding their old data, with every other cell correct. Its error
-figures are meaningful for this sweep only where the write wins.
+write as errors. At -1, -0.2 and 0 ns `winner` is 0, and the 32 errors are the 16 bits of Q and
+the 16 cells of word 15 holding their old data. Its error figures are meaningful for this sweep
+only where the write wins.
 
 ## Short SLEEP pulse
 
 sleep_short ends a SLEEP pulse around the grant, reads word 15 on the first edge after READY,
-then reads it again with SLEEP 0.3 ns after the edge. The grant came 0.52 ns after SLEEP rose, so
-the 0.45 ns pulse ended 0.06 ns before it and the others from 0.04 to 2.98 ns after it. VVDD fell
-to 17.8 to 18.9 mV, and Q showed the read data 0.80 to 0.81 ns before the grant.
+then reads it again with SLEEP 0.3 ns after the edge. The grant came 0.46 to 0.48 ns after SLEEP
+rose, so the 0.45 ns pulse ended 0.01 ns before it and the others from 0.08 to 3.02 ns after it.
+VVDD fell to between -5 and 20 mV, and Q showed the read data 1.11 ns before the grant.
 
 ## Step control
 
-Two of the 24 runs of the sleep_race and wake sweeps stopped with "timestep too small" on vdd,
-sleep_race at 1 ns (5.66 ns into the run, with the bench's default largest step) and wake at 0 ns
-(14.89 ns, with its largest step of 0.1 ns). Copies of both decks with the largest step at
-0.05 ns, run in ngspice outside signoff, ran through. sleep_race gave `winner = 1` and 0 bit
-errors (46.8 CPU s), and wake `winner = 0` with the same 32 counted errors as at -1 ns (178.9 s).
-The limit is not free of effect, because that wake run printed `t_wake_ns = 4.211` against
-4.157 ns in the record. The ready_race bench stalled in the same way at 2.06 ns with VVDD at
-0.51 V on its way up, so it limits its step to 0.05 ns and takes 27 to 31 CPU s a point at tt.
+No run of this record stopped in the step control. On the first landing two of the 24 runs of the
+sleep_race and wake sweeps stopped with "timestep too small" on vdd, and copies of both decks with
+the largest step at 0.05 ns ran through. The ready_race bench limits its step to 0.05 ns for the
+same reason.
 
 ## Gated rail forced
 
 With the header off and VVDD forced against the clamp, the supply current at ff_hot peaks at
-38.9 uA at 0.8 V, about thirteen times the 3 uA retention budget. It is under 3 uA only at 0 and
+22.3 uA at 0.8 V, about seven times the 3 uA retention budget. It is under 3 uA only at 0 and
 0.2 V and at 1.2 and 1.32 V. The retention budget therefore rests on the clamp holding VVDD at 0 V
-in sleep, where the current is 1.08 uA. The record does not show which devices draw the current
+in sleep, where the current is 1.17 uA. The record does not show which devices draw the current
 in between.
 
 ## Long sleep
