@@ -6,7 +6,6 @@
 .include ../cells/replica.sp
 .include ../cells/row_decoder.sp
 .include ../cells/control.sp
-.include ../cells/sleep_control.sp
 .include ../cells/header.sp
 .include ../cells/write_driver.sp
 .include ../cells/output_latch.sp
@@ -30,19 +29,26 @@ vlow_src low_src 0 0
 xdrv_clk clk clk_src vdd_io 0 sg13g2_buf_1
 xdrv_we we we_src vdd_io 0 sg13g2_buf_1
 xdrv_d d15 d_src vdd_io 0 sg13g2_buf_1
-xdrv_ce ce high_src vdd_io 0 sg13g2_buf_1
 xdrv_a a15 high_src vdd_io 0 sg13g2_buf_1
-xdrv_sleep sleep low_src vdd_io 0 sg13g2_buf_1
 
-* the blocks on the path, as in murrep_critical
-xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd 0 sleep_control
-xheader small_n big_n vclamp vvdd vdd 0 header
-xcontrol act we a15 a15 a15 a15 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control
-xdecoder al0 al1 al2 al3 wl_en clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
+* access state from a kit flip-flop, set by the clock edge and cleared by finished
+* The sleep control holds a fifth of the path's devices and has no part in the split,
+* which runs from act to sae, so it is left out with READY high. Its replica bitline
+* sensor stays as a gate load.
+xact_ff act_q act_qn clk vdd_io finished_n vdd_io 0 sg13g2_dfrbp_1
+xact_buf act act_q vdd_io 0 sg13g2_buf_2
+xfinished_inv finished_n finished vdd_io 0 sg13g2_inv_1
+xrbl_sense_p vdd rbl vdd vdd sg13_lv_pmos w=1.20u l=0.13u
+xrbl_sense_n 0 rbl 0 0 sg13_lv_nmos w=0.15u l=0.50u
+
+* the blocks on the path, as in murrep_critical, with READY high and the header on
+xheader 0 0 0 vvdd vdd 0 header
+xcontrol act we a15 a15 a15 a15 done rwl vdd_io al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control
+xdecoder al0 al1 al2 al3 wl_en 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
 xreplica rwl pre_n rbl done vvdd vdd 0 replica
 xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae out outb vvdd vdd 0 column
 xwrite d15 hold hold_n wr_en bl blb vvdd vdd 0 write_driver
-xout out outb sae_n rst iso q vvdd vdd 0 output_latch
+xout out outb sae_n 0 0 q vvdd vdd 0 output_latch
 xcapture qff qffn clk q vdd_io vdd_io 0 sg13g2_dfrbp_1
 
 * replica bitline wire, as the drawn column's bitline
@@ -90,9 +96,7 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 * Each state element is set here, so no mismatch draw leaves the operating point to find a
 * metastable solution on its own. The latches that are transparent while idle (input, data
 * and the flip-flop's master) follow their inputs and need none.
-.ic v(xsleep.grant)=0 v(xsleep.grant_n)={vdd} v(xsleep.ready_q)={vdd} v(xsleep.ready_qn)=0
-.ic v(xsleep.act_q)=0 v(xsleep.act_qn)={vdd} v(xsleep.armed)={vdd} v(xsleep.armed_n)=0
-.ic v(xsleep.mx_s_n)={vdd} v(xsleep.mx_a_n)={vdd}
+.ic v(xact_ff.net5)=0 v(xact_ff.net2)={vdd}
 .ic v(vdd)={vdd} v(vvdd)={vdd} v(rbl)={vdd} v(bl)={vdd} v(blb)={vdd} v(sae_n)={vdd}
 .ic v(xout.data)=0 v(xout.data_n)={vdd} v(xcapture.net5)=0 v(xcapture.net2)={vdd}
 * the cell under test at 0, the other cells of the column alternating
@@ -105,8 +109,9 @@ xsaen_load_p vvdd sae_n vvdd vdd sg13_lv_pmos w=27.0u l=0.13u
 * stalled on vdd, as in the macro benches. abstol stays at 1e-11 rather than the macro benches'
 * 1e-10, which moved a stall onto one of CI's samples.
 .option reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e12
-* With the extracted column a few samples stalled on vdd at an access edge with 0.5 ns steps,
-* so the largest step is 0.1 ns.
+* With the extracted column a few samples stalled on vdd at an access edge with 0.5 ns steps, so
+* the largest step is 0.1 ns. KLU takes about 5% off each run.
+.option klu
 .tran 0.5n 34n 0 0.1n
 
 .control

@@ -274,7 +274,7 @@ def _pwl(points):
 def timing_deck(header, netlist, thresholds, schedule, stop):
     """Word line and replica word line edges, replica discharge and sense enable of reads of
     word 15 on the read bench's own circuit: the column in place, the write driver, the output
-    latch, the sleep control and header, and the same loads. The read bench times its fourth
+    latch, the header, the access state's flip-flop and the same loads. The read bench times its fourth
     access, a read of 0 after a write of 0 over a 1, so in a run that starts at the corner's
     supply word 15 starts at 1 and is written and read in the bench's 8 ns cycle. A run then
     moves the supply up to each of the next supplies of its schedule and reads again there,

@@ -50,7 +50,9 @@ RELTOL = ["* The project's reltol of 1e-4 doubles the run time of these large tr
           "* At 1e-3 alone the step control stalled on vdd at the cold corners, and the looser absolute tolerances cure it.",
           "* The 1e12 ohm shunt on every node gives the nets that float in sleep and the dummy gates a path to ground,",
           "* which the step control needed, for at most a few nA of supply current over the whole macro.",
-          ".option reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12"]
+          ".option reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12",
+          "* KLU takes about a fifth off the whole-macro transients.",
+          ".option klu"]
 
 
 def supply():

@@ -106,7 +106,9 @@ def bench(title, ops, current_window=None):
     lines += supply() + [""] + drivers(waves) + [""] + macro_instance(TOP) + [""] + output_loads() + [""]
     lines += ["* start awake and idle, every real cell at 0"]
     lines += awake_state(TOP, {row: [0] * COLUMNS for row in range(ROWS)}) + [""]
-    lines += [".save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)) + " i(vsupply)", f".tran 0.5n {stop:.3f}n", ""]
+    lines += ["* With 0.5 ns steps the step control stalled on vdd at fs_hot as act rose through the control",
+              "* at 26.7 ns; 0.2 ns runs through for about 7% more steps.",
+              ".save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)) + " i(vsupply)", f".tran 0.5n {stop:.3f}n 0 0.2n", ""]
     lines += control_start() + [""]
     lines += ["* only the 31 real bits of the critical row and column are compared", *measures]
     lines += sums("bit_errors", terms) + [f"let bits_checked = {checked}", "print bit_errors bits_checked"]
@@ -190,7 +192,6 @@ RULE_LINE_NS = 0.44
 
 # The sparse solver spent about 250 of the 370 CPU seconds of the wake run at ss_cold on the operating
 # point of the whole macro asleep, with gmin stepping. KLU finds the same point in about 60 s.
-SOLVER = ["* KLU in place of the sparse solver, for the operating point of the whole macro asleep", ".option klu"]
 
 
 def clock_by_rule(lines):
@@ -233,7 +234,7 @@ def wake_bench():
     lines += ["* SLEEP rises sleep_offset after the write's edge", timed_pwl("sleep", edges, start_high=True),
               ".param sleep_offset=0.3", ".csparam sleep_offset={sleep_offset}", ""]
     lines += ["* asleep for long, every cell holding its checkerboard"]
-    lines += asleep_state(top, stored, long_sleep_floating(top)) + [""] + SOLVER + [""]
+    lines += asleep_state(top, stored, long_sleep_floating(top)) + [""]
     expected = dict(stored)
     expected[word] = written
     lines += [".save v(vdd) v(sleep) v(ready) v(clk) i(vsupply) v(xdut.vvdd) v(xdut.small_n) v(xdut.sae) v(xdut.xsleep.grant) "
@@ -368,7 +369,6 @@ def sleep_bench():
               "xflop1 flop_q1 flop_clock vdd_flops vdd_flops vdd_flops 0 sg13g2_dfrbpq_1", ""]
     lines += ["* asleep for long, every cell holding its checkerboard"]
     lines += asleep_state(top, {row: checkerboard(row) for row in range(ROWS)}, long_sleep_floating(top)) + [""]
-    lines += SOLVER + [""]
     currents = [f"i(vi_{net[4:]})" for net in supplies] + [f"i(vi_{gate})" for gate in HEADER_GATES]
     lines += [".save v(vdd) i(vsupply) v(xdut.vvdd) i(vflops) " + " ".join(currents), f".tran 1n {stop}n", "", ".control", "run", "rusage time"]
     window = f"from={window_start}n to={stop}n"

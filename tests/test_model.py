@@ -254,7 +254,7 @@ def test_timing_deck_runs_the_read_benchs_circuit(tmp_path):
     every = {f"{supply:.3f}": 2.0 for supply in blocks.supplies(1.2)}
     (upper, upper_stop), (lower, lower_stop) = blocks.timing_schedules(1.2, every)
     deck = blocks.timing_deck("header.spice", str(netlist), every, upper, upper_stop)
-    assert "\nxcolumn bl blb" in deck and "\nxwrite " in deck and "\nxsleep " in deck
+    assert "\nxcolumn bl blb" in deck and "\nxwrite " in deck and "\nxact_ff " in deck
     # word 15 starts at 1, so the write of 0 flips it as in the read bench's third access
     assert "v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0" in deck
     assert "34n" not in deck and "vd_src d_src 0 0" in deck

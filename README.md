@@ -357,16 +357,17 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 |---|---|---|---|
 | macro | murrep_critical | checkerboard written to all 16 words, each word read and its inverse written at 50 MHz, the inverse read, Q checked to hold through writes; the 31 real bits compared | function_typical, function, supply_current |
 | access | murrep_critical | one read of word 15 from idle, every output bit toggling, CLK to the last Q bit; also the skew of rwl against wl15 | read_access |
-| read | column 15 with the replica, decoder, control, sleep control and one write driver and output latch, the other columns as summed gates | every latch and cell set by `.ic`, then writes 1 and 0 into the critical cell through the self-timed pulse and reads each back, split at the detector and at sae | split, read_correct |
+| read | column 15 with the replica, decoder, control, header and one write driver and output latch, act from a kit flip-flop, the other columns as summed gates, 20 pF of decoupling on the 2 ohm supply | every latch and cell set by `.ic`, then writes 1 and 0 into the critical cell through the self-timed pulse and reads each back; split at the detector and at sae, the word line's fall after sae, sae's width, the output latch's margin to sae falling, the clearance of precharge and open word lines, word line pulses an access, the write drivers' hold, and supply energy an access | split, read_correct, precharge_clearance, sense_latch_margin, word_line_single_pulse, word_line_pulse |
 | snm, write, drv | one bitcell, DC | read butterfly (Seevinck's rotated axes), bitline write trip, hold butterfly against a falling supply | read_snm, write_margin, drv |
-| wake | murrep | asleep from the long-sleep state, wake and a read of word 15 on the first edge after READY; then a write of word 15 with SLEEP 0.3 ns after its CLK and CLK held high, sleep, a second wake and read, all 256 cells compared; also peak supply current and lowest array supply | wake, wake_retention, sleep_clock_high |
-| sleep | murrep | asleep from the long-sleep state, supply current averaged from 50 to 100 ns | retention_current |
+| wake | murrep | asleep from the long-sleep state, wake and a read of word 15 on the first edge after READY (0.44 ns after it through an ideal delay and a kit OR gate); then a write of word 15 with SLEEP 0.3 ns after its CLK and CLK held high, sleep, a second wake and read, all 256 cells compared; also each wake step against its budget, peak supply current, the header drop in the first access and sae's highest level on the ramp | wake, wake_retention, sleep_clock_high |
+| sleep | murrep | asleep from the long-sleep state, supply current averaged from 50 to 100 ns, split by block, and two kit flip-flops for the self-test's 84 | retention_current |
 | powerup | murrep_critical | supply ramp of 1 us with the latches leaning to their worst states, then a write and a read of word 15 | powerup |
 | sleep_race | murrep_critical | a write of word 15 with SLEEP 0.05 ns after its CLK, sleep, wake, read; the write must be whole or absent, and `winner` says which | sleep_race |
 | sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared; then a read with SLEEP 0.3 ns after its edge, Q checked at the grant | sleep_short, sleep_after_read |
 | column | the extracted column alone | reads a 0 and a 1 from rows 0 and 15 (signoff/column.toml) | column_read |
 | kit_rules | the drawn column's GDS | LU.b tie distance and wide-metal spacing (signoff/column.toml) | tie_distance, wide_spacing |
-| model | the read path's blocks one by one, then the read bench on nominal devices | the block runs of the model (section Model), the fit, the prediction from 0.6 to 1.32 V and the transistor read beside it, every corner | model_split |
+| model | the read path's blocks one by one, then the read bench on nominal devices | the block runs of the model (section Model), the fit, the prediction from 0.6 to 1.32 V and the transistor read beside it, every corner | model_split, model_sae_time |
+| write_pulse | column 15 with the replica, decoder, control, header and one write driver, act from a kit flip-flop | writes 0 and then 1 into the far cell; time from the cell's flip to the word line's fall, and from the word line low to the write drivers letting go | write_pulse, write_release |
 | bist, bist_reset | the self-test's RTL with a behavioural macro, in Icarus | 62 runs with one injected fault each; the reset test | bist_bench, bist_reset |
 | bist_flow | the self-test through the stock OpenROAD flow | routing violations, setup and hold slack at slow and fast with a 5% derate | bist_route, bist_setup_slow, bist_hold_slow, bist_setup_fast, bist_hold_fast |
 | sense, decoder, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |
@@ -459,16 +460,34 @@ write-assist variant for lower supply, which the specification announces for lat
 nothing else. Design failures met on the way are in `doc/design_notes.md`, and the review of the
 plan in `doc/design_review.rst`.
 
-These are known and written down, but gate nothing:
+These are known and written down, but gate nothing. The first four are design goals of the loop
+and wake rework that were not reached; each has its attempts in `doc/design_notes.md`.
 
-- The read bench stalls in ngspice's step control ("timestep too small" on vdd at a sense edge)
-  in about 1 of 40 to 1 of 150 mismatch samples. None of CI's 150 samples stalls, 1 of 40 with
-  seed 4242 at ss_cold did (doc/runs/read_ss_cold_seed4242.txt), and no tolerance or step
-  setting tried removes it. A stalled sample gives no value, so the row would fail, not pass.
-- The model's split is 8 to 11% below the transistors' at every corner (limit 15%). The part it
-  misses comes in the last 60 ps before sae (doc/design_notes.md, Model).
+- The split at sense enable on nominal devices at tt is about 380 mV, against a goal of 150 to
+  300 mV. Three stages after the replica crossing take about 125 ps at tt whatever their width,
+  while the bitline slews 2.3 mV/ps. The worst sample at every corner is far above the 60 mV row.
+- Wake to the first correct read is 5.1 ns at ss_cold against a goal of 4 ns. The restore of 33
+  bitlines from about 40 mV through their 0.5 um precharge devices takes 2.0 ns from the small
+  header stage to READY, against 1.2 ns in the budget.
+- The sleep control leaks 177 nA at ff_hot against its 20 nA budget, and the header 278 nA
+  against 200 nA. The retention current, 1.17 uA, is within its 3 uA row.
+- The self-test's 84 flip-flops on the always-on supply leak about 2.0 uA at ff_hot, from the kit's
+  transistor netlist of the flip-flop in the sleep bench (the kit's only fast Liberty, at -40 C,
+  gives 67 nA). With the macro that is about 3.2 uA, above 3 uA. The specification's row covers
+  the array and the gated periphery only, so it stays met, but the self-test needs its own supply
+  gating in sleep.
+- The narrowed access device of `tests/faults/bitcell_narrow_access.patch` is no longer caught by
+  model_split (13 to 15% against 15%, on a patched copy), because the model's own error fell from
+  about 9% to under 2%. It stays in `tests/faults/` as a listed miss and out of signoff's fault
+  list, which would fail on it.
+- An access whose act rises while done (on a read) or the write timer (on a write) is still high
+  from the previous access gets no word line pulse. The clock gating allows a new edge only after
+  CLK has been low, so this needs a cycle far shorter than 20 ns, but the minimum cycle is not
+  characterised yet.
 - The model holds the amplifier's offset sigma, taken at the corner's supply, over the whole
   curve, and its noise is an estimate from .noise.
+- The datasheet's tables and curves are from the first landing and were not rerun on the reworked
+  loop and wake.
 - `--schematic` runs of the generated benches fail, because they probe the extracted column's
   net names.
 - Not run: ready_race at corners other than tt, the long-sleep state at the cold corners,

@@ -235,11 +235,23 @@ within 53 ps. The bench keeps its operating point and uses KLU, which took the o
 lag the rail, so sae follows it. An NMOS on sae, driven by an inverter of READY on the always-on
 supply, now holds it low until READY.
 
-**The read bench stalled on vdd.** With the 2 ohm source alone, vdd carried only junctions and gates
-and a time constant of about a picosecond, so a sense edge's current step could stall the step
-control (1 of 40 samples at ss_cold with seed 4242 on the first landing). A supply that a real
-macro sees has the domain's decoupling beside it: the bench now adds 20 pF as a plain kit
-capacitor, because the MIM model's 55 mOhm series resistance stalled the macro benches before.
+**The read bench stalled on vdd.** With the 2 ohm source alone, vdd carried only junctions and
+gates, and 1 of 40 samples at ss_cold with seed 4242 stalled at a sense edge on the first landing.
+A supply that a real macro sees has the domain's decoupling beside it, so the bench got 20 pF as a
+plain kit capacitor (the MIM model's 55 mOhm series resistance stalled the macro benches before).
+That did not cure it: the first CI run of the reworked loop stalled 2 of 150 samples at tt, both
+at 26.60 ns, and the macro bench at fs_hot at 26.7 ns. Every node written out at each accepted
+point of the tt sample showed act, the always-on access state, crossing the gated control's inputs
+in two steps of about 70 ps, after which Newton failed at every smaller step and ngspice named vdd,
+the node with the largest currents, rather than a stiff vdd. Removing the decoupling or one 1.2 um
+device moved the stall away, so it is a matter of the steps, not of the supply, and a 0.05 ns
+largest step ran both samples through. The read bench now takes act from a kit flip-flop, leaving
+out the sleep control, which has no part in the split and held a fifth of its devices, and uses
+KLU. With that, all 155 runs of its rows (`signoff sim signoff/murrep.toml read -j 8`) ran through
+at its 0.1 ns largest step, for 24 CPU s a run with eight runs at once. The macro bench limits its
+step to 0.2 ns, which ran the fs_hot deck through 40 ns, and uses KLU, which took a fifth off a
+126 ns cut of the tt deck (103 against 132 CPU s).
+
 
 ## Model
 

@@ -77,14 +77,16 @@ in between.
 ## Long sleep
 
 The long sleep shows where the wake and sleep benches start. The bitlines leak down through the
-precharge devices to the clamped rail until the cells' own leakage balances them, at 38.01 mV (bl)
-and 38.02 mV (blb) at tt after 1 ms, and at 45.50 and 45.52 mV at ff_hot after 100 us. The replica
-bitline settles at 29.8 mV (tt) and 1.6 mV (ff_hot), and VVDD stays below 0.05 mV. The supply
-current averaged over the last 5 ms is 0.016 uA at tt and 1.078 uA at ff_hot. The cold corners
+precharge devices to the clamped rail until the cells' own leakage balances them, at 37.95 mV (bl)
+and 37.96 mV (blb) at tt after 1 ms, and at 45.49 and 45.51 mV at ff_hot after 100 us. The replica
+bitline settles at 29.2 mV (tt) and 1.6 mV (ff_hot), and VVDD stays below 0.05 mV. The supply
+current averaged over the last 5 ms is 0.018 uA at tt and 1.168 uA at ff_hot. This record was
+made again on the reworked sleep control and header (`make sleep_state`, 1225 CPU s), and moved
+the settled levels by less than 1 mV from the first landing's, so the benches keep their start
+state. The cold corners
 are not in the record, because their leakage is too small for the run to settle, and the
 operating point at ss_cold was still in gmin stepping after four minutes with gmin at 1e-15, where
 the run was stopped.
 
-The record of sleep_state.txt was made with `-j 2` from a copy of the working tree holding the
-same cells and benches, so its last line names that copy's folder, and it does not start with its
-command.
+The record of sleep_state.txt was made by `make sleep_state` in the working tree, which writes
+signoff's output alone, so it does not start with its command.
