@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 working concrete cases through it by reading and arithmetic. A second review of the same plan
 added the cases S1 to S5. The first landing was then reviewed by reading its netlists and benches,
 re-running CI and probing waveforms (T1 to T5), and the layout plan against the kit's rules (T6
-to T10). Each finding is listed with its failing case, its severity, the fix and the test or run
-that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given
+to T10). The drawn column, the model and the self-test were reviewed by re-running CI, probing
+waveforms at four corners and held-out seeds (U1 to U13), and the plan for the loop's rework and
+the write-assist variant by reading it against those findings (V1 to V4). Each finding is listed
+with its failing case, its severity, the fix and the test or run that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given
 here.
 
 .. list-table::
@@ -269,9 +271,10 @@ here.
        off until act falls. The word-line driver's pull-downs are 2.0 um and the NAND3 PMOS
        4.8 um, so the fall is faster than the rise. Precharge returns only once the replica
        word line is sensed low.
-     - read bench: ``precharge_clearance`` (own row, every corner) and the word line's fall
-       after sae, printed at every corner; the planted fault ``precharge_from_wl_en`` is caught
-       by that row at every corner.
+     - read bench: ``precharge_clearance`` (own row, every corner, 60 to 179 ps against -486 ps
+       at tt before) and the word line's fall after sae (197 to 405 ps, against 0.42 to 0.95 ns);
+       the planted fault ``precharge_from_wl_en`` is caught by that row at every corner (-64 to
+       -85 ps).
    * - U5
      - serious
      - sae came 522 ps after the word line at ss_cold, and the split on nominal devices was 645
@@ -281,7 +284,8 @@ here.
        came down from 820 to about 385 mV. The goal of 150 to 300 mV at tt was not reached: the
        three stages after the replica take about 125 ps whatever their width
        (doc/design_notes.md).
-     - split and read_correct rows at every corner with 30 samples; both split terms printed.
+     - split and read_correct rows at every corner with 30 samples (worst 252 mV at sf_cold);
+       both split terms and the nominal split printed (293 to 393 mV).
    * - U6
      - serious
      - Writes lived on the read replica's slow pulse.
@@ -289,7 +293,8 @@ here.
        sf_cold with mismatch); the write drivers hold until the replica word line is low, then
        precharge returns.
      - write_pulse bench, own rows ``write_pulse`` (at least 100 ps from the far cell's flip to
-       the word line's fall) and ``write_release``, 30 samples at sf_cold and ss_cold.
+       the word line's fall, 461 ps at worst) and ``write_release`` (436 ps at worst), 30 samples
+       at sf_cold and ss_cold.
    * - U7
      - serious
      - Wake was one serial chain, 6.64 ns at ss_cold, READY came before the large header stage,
@@ -298,19 +303,25 @@ here.
        a tapered driver once the replica bitline is restored; READY from the large stage's gate
        and the restore latch; sae held low by an always-on inverter of READY.
      - wake bench at every corner, each step printed against its budget, inrush, the header drop
-       in the first access and sae on the ramp; one run at ff, 1.32 V, -40 C.
+       in the first access and sae on the ramp (0.10 to 0.17 V); one run at ff, 1.32 V, -40 C
+       (7.07 mA). Wake is 5.13 ns at ss_cold against the goal of 4 ns, limited by the bitlines'
+       restore (doc/design_notes.md).
    * - U8
      - minor
      - The retention current's split was not printed and the self-test's flip-flops were not
        counted.
      - The sleep bench prints the split by block and the self-test's 84 flip-flops, from the kit's
        Liberty and from two kit flip-flops simulated at the corner.
-     - retention_current row at ff_hot, with the split printed.
+     - retention_current row at ff_hot, 1.17 uA with the split printed. With the flip-flops taken
+       from the kit's transistor netlist the always-on supply draws 3.16 uA, an open item.
    * - U9
      - serious
      - The model sensed 21.5 ps early at tt, which is 12 to 16% once the split comes down.
-     - See the model's section of doc/design_notes.md.
-     - model_split at every corner, with the timing error printed in ps.
+     - The model's timing run is the read bench's own circuit and its fourth access, a read after a
+       write; the replica capacitance run has a 1 ps sink edge; the high bitline's level comes
+       from the timing run (doc/design_notes.md, Model).
+     - model_split at every corner (0.3 to 1.8%) and the own row ``model_sae_time`` (-3.3 to
+       0.2 ps).
    * - U10
      - serious
      - The failure curve below the corner's supply is not backed by samples at those supplies.
@@ -329,9 +340,26 @@ here.
    * - U13
      - serious
      - The read bench stalled on vdd in 1 of 40 samples at ss_cold with seeds CI does not use.
-     - vdd had only junctions and gates on a 2 ohm source, a picosecond time constant. The bench
-       now has 20 pF of decoupling beside the macro as a plain kit capacitor.
-     - read at ss_cold, 40 samples with seed 4242 and 40 with seed 9001 (doc/runs).
+     - vdd had only junctions and gates on its 2 ohm source; the bench now has 20 pF of
+       decoupling beside the macro, as a real macro sees. That alone did not cure the stall (2 of
+       150 CI samples at tt stalled as act crossed the control in 70 ps steps), so the read bench
+       takes act from a kit flip-flop without the sleep control, and the macro bench limits its
+       step to 0.2 ns (doc/design_notes.md).
+     - read at ss_cold, 40 samples with seed 4242 and 40 with seed 9001, on the final bench
+       (doc/runs/read_ss_cold_heldout_seeds.txt); every run of CI's read rows.
+   * - U13, minor items
+     - minor
+     - The sense amplifier's NMOS pair is drawn ABBA with unequal drains (0.544 against
+       0.304 um2), its dummy gates float and its PMOS pair is not common-centroid; bl has 9
+       diffusion contacts and blb 8 at the array ends; the precharge and sense amplifier
+       schematics had no junction areas; pins are text only; density is not run; the flow's
+       departures from the platform were not written down; the multiplexer passed the
+       sequencer's SLEEP for one cycle after the claim.
+     - The precharge and sense amplifier schematics carry the drawn junctions, unequal drains
+       included. The multiplexer cuts SLEEP at the claim. The layout items and the flow's notes
+       are taken by the drawing of the whole macro.
+     - LVS of the column (the kit's netgen setup ignores junction areas); the self-test bench and
+       its flow; the layout items are not built yet.
    * - V1
      - serious
      - sae gated by act would be a 0.49 ns pulse, and a combinational wl_en from done would open
@@ -349,8 +377,11 @@ here.
    * - V3
      - serious
      - The per-run CPU budgets already added up to 195 of the 200 CPU minutes.
-     - Budgets re-cut from the final CI run's measured CPU with one margin, each new run budgeted.
-     - The CPU table and its sum in the README.
+     - Budgets re-cut from the final CI run's measured CPU with a 10% margin, each new run
+       budgeted; KLU in every large bench, the read bench without the sleep control, the model's
+       fault on its own tests. Not met in full: the CI took 198.0 CPU minutes, the budgets add up
+       to about 250 and no room is left for the variant's 40 minutes.
+     - The CPU table and its sum in the README, from the final CI run of 4305bce.
    * - V4
      - serious
      - READY waiting for a 2.5 pF stage pulled by three NMOS would make wake 7 to 9 ns, and a fast

@@ -90,35 +90,35 @@ Timing rules for the user:
 
 ## Results
 
-The figures below come from one CI run of `make check` in a fresh clone of commit a9cf6b9 on 8
-cores (`signoff run signoff/column.toml` and `signoff run signoff/murrep.toml`, both SIGNOFF
-PASS, 26.2 minutes of wall time in all). Mismatch rows take 30 fixed-seed samples at every
-corner. The source column says what was simulated: "extracted column" means that the drawn
-column's extraction (capacitance only) stands in for column 15 of murrep_critical, or for every
-column of murrep, with the other blocks on their schematics. signoff's own table labels these
-rows "on the schematic", but the netlists that it simulated hold the extraction (the 461
-extracted capacitors of the column in each run's cells.spice). "model" means the Python model,
-with its parameters from block runs at the same corner.
+The figures below come from one CI run, `.ci/run` in a fresh clone of commit 4305bce with an
+empty HOME on 8 cores (`make check`: the pytest tests, then `signoff run signoff/column.toml` and
+`signoff run signoff/murrep.toml`, both SIGNOFF PASS, 26.0 minutes of wall time). Mismatch rows
+take 30 fixed-seed samples at their corners. The source column says what was simulated:
+"extracted column" means that the drawn column's extraction (capacitance only) stands in for
+column 15 of murrep_critical, or for every column of murrep, with the other blocks on their
+schematics. signoff's own table labels these rows "on the schematic", but the netlists that it
+simulated hold the extraction. "model" means the Python model, with its parameters from block
+runs at the same corner.
 
 | Figure | Specification | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted column | macro |
-| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 81.4 uA | tt | extracted column | macro |
-| Read access, CLK to the last Q bit | at most 8 ns | 2.64 ns | ss_cold | extracted column | access |
-| Bitline split at sense enable, worst sample | at least 60 mV | 555 mV | sf_cold, sample 6 | extracted column | read |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 90.9 uA | tt | extracted column | macro |
+| Read access, CLK to the last Q bit | at most 8 ns | 2.45 ns | ss_cold | extracted column | access |
+| Bitline split at sense enable, worst sample | at least 60 mV | 252 mV | sf_cold, sample 9 | extracted column | read |
 | Read errors in the same samples | 0 | 0 | every corner, 150 samples | extracted column | read |
 | Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 122.7 mV | fs_hot | schematic, drawn junctions | snm |
 | Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 212.4 mV | sf_cold | schematic, drawn junctions | write |
 | Data retention voltage, mean plus three sigma (stretch) | at most 700 mV | 220 mV | sf_cold | schematic, drawn junctions | drv |
-| Wake to first correct read | at most 50 ns | 6.64 ns | ss_cold | extracted columns | wake |
+| Wake to first correct read | at most 50 ns | 5.13 ns | ss_cold | extracted columns | wake |
 | Bits lost through sleep and wake (256 cells and both reads) | 0 | 0 at every corner | every corner | extracted columns | wake |
-| Retention current, array and gated periphery | at most 3 uA | 1.08 uA | ff_hot | extracted columns | sleep |
-| Model split against the transistors | at most 15% | 11.0% (7.7 to 11.0) | sf_cold | model, extracted column | model |
+| Retention current, array and gated periphery | at most 3 uA | 1.17 uA | ff_hot | extracted columns | sleep |
+| Model split against the transistors | at most 15% | 1.8% (0.3 to 1.8) | fs_hot | model, extracted column | model |
 | Self-test bench failures (62 runs, 56 faults detected, 2 listed expected misses) | 0 | 0 | no corner | RTL in Icarus | bist |
 | Unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | bist_reset |
 | Routing violations of the self-test | 0 | 0 | | stock OpenROAD flow | bist_flow |
-| Setup and hold slack at the slow corner, 5% derate | at least 0 | 3.503 and 0.286 ns | slow | routed block, OpenSTA | bist_flow |
-| Setup and hold slack at the fast corner, 5% derate | at least 0 | 3.800 and 0.121 ns | fast | routed block, OpenSTA | bist_flow |
+| Setup and hold slack at the slow corner, 5% derate | at least 0 | 3.463 and 0.277 ns | slow | routed block, OpenSTA | bist_flow |
+| Setup and hold slack at the fast corner, 5% derate | at least 0 | 3.787 and 0.117 ns | fast | routed block, OpenSTA | bist_flow |
 | Column area (stretch) | | 165.15 um2 | | drawn | column |
 | Column reads, rows 0 and 15, both values (own row) | 0 | 0 | tt, ss_cold, ff_hot | extracted column alone | column |
 | Largest N+ to substrate-tie distance, LU.b (own row) | at most 20 um | 9.75 um | | drawn | kit_rules |
@@ -128,49 +128,84 @@ with its parameters from block runs at the same corner.
 | SLEEP pulse ending just after the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
 | Write with CLK held high, then SLEEP: grant, VVDD low within 10 ns, data kept (own row) | 0 | 0 at every corner | every corner | extracted columns | wake |
 | Read with SLEEP 0.3 ns after its edge, Q valid at the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
+| Precharge against open word lines, shortest clearance (own row) | at least 0 ps | 60 ps | ff_hot | extracted column | read |
+| Output latch settled before sae falls, every sample (own row) | at least 0 ps | 1058 ps | sf_cold, sample 22 | extracted column | read |
+| Word line pulses an access, every sample (own rows) | exactly 1 | 1 | ss_cold, sf_cold, 60 samples | extracted column | read |
+| Word line falls after the far cell flips, every sample (own row) | at least 100 ps | 461 ps | sf_cold | extracted column | write_pulse |
+| Write drivers let go after the word line is low, every sample (own row) | at least 50 ps | 436 ps | sf_cold, sample 27 | extracted column | write_pulse |
+| Model's sae time against the transistors' (own row) | within 10 ps | -3.3 ps (-3.3 to 0.2) | ss_cold | model, extracted column | model |
 
-Further figures that the same run printed:
+Further figures that the same run printed (nominal devices unless a sample range is named):
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Split at the detector threshold, worst sample (mV) | 298 | 267 | 318 | 233 | 293 |
-| Split at sense enable, worst sample (mV) | 724 | 627 | 761 | 555 | 712 |
-| SLEEP falling to READY, from a long sleep (ns) | 2.10 | 3.33 | 1.59 | 2.68 | 2.74 |
-| SLEEP falling to Q of the first read (ns) | 4.16 | 6.64 | 3.08 | 5.30 | 5.41 |
-| Peak supply current during wake (mA) | 2.95 | 1.70 | 4.72 | 2.34 | 2.05 |
-| Lowest array supply during wake (V) | 1.194 | 1.077 | 1.309 | 1.076 | 1.075 |
-| CLK held high: write edge to grant (ns) | 2.26 | 3.73 | 1.60 | 2.86 | 2.92 |
-| CLK held high: write edge to VVDD below a tenth of VDD (ns) | 6.34 | 9.73 | 4.71 | 7.81 | 7.99 |
-| Macro supply current at 50 MHz (uA) | 81.4 | 65.7 | 107.6 | 69.6 | 72.0 |
+| Split at sense enable, nominal (mV) | 377 | 331 | 393 | 293 | 379 |
+| Split at sense enable, worst of 30 samples (mV) | 334 | 280 | 350 | 252 | 332 |
+| Split at the detector's output (done at half supply), nominal (mV) | 139 | 125 | 145 | 109 | 137 |
+| Split at the detector's output, worst of 30 samples (mV) | 111 | 98 | 112 | 86 | 106 |
+| Word line 15 at half supply after sae, nominal (ps) | 266 | 405 | 197 | 337 | 331 |
+| sae width, shortest of 30 samples (ps) | 1380 | 2148 | 998 | 1693 | 1778 |
+| Output latch settled to sae falling, least of 30 samples (ps) | 850 | 1332 | 608 | 1058 | 1088 |
+| Precharge clearance against open word lines (ps) | 96 | 179 | 60 | 136 | 123 |
+| Read bench supply energy, one read (pJ) | 1.36 | 1.06 | 1.76 | 1.09 | 1.10 |
+| Macro supply current at 50 MHz (uA) | 90.9 | 72.3 | 119.2 | 78.1 | 80.0 |
+| SLEEP falling to the small header on (ns, budget 0.4) | 0.20 | 0.30 | 0.15 | 0.25 | 0.26 |
+| Small header on to READY (ns, budget 1.2) | 1.33 | 2.03 | 1.03 | 1.59 | 1.74 |
+| READY to the first edge in the bench (ns, budget 0.5) | 0.53 | 0.59 | 0.51 | 0.56 | 0.57 |
+| First read, CLK to Q (ns, budget 2.2) | 1.36 | 2.21 | 0.97 | 1.74 | 1.79 |
+| SLEEP falling to Q of the first read (ns, goal 4) | 3.42 | 5.13 | 2.65 | 4.13 | 4.35 |
+| Peak supply current during wake (mA, budget 10) | 4.45 | 2.82 | 5.90 | 3.07 | 3.32 |
+| Drop across the header in the first access (%, budget 3) | 2.29 | 1.66 | 2.69 | 1.77 | 2.28 |
+| Lowest VVDD in the first access (V) | 1.17 | 1.06 | 1.27 | 1.06 | 1.05 |
+| Highest sae before READY (V) | 0.13 | 0.10 | 0.17 | 0.13 | 0.11 |
+| CLK held high: write edge to VVDD below a tenth of VDD (ns) | 5.29 | 7.94 | 4.07 | 6.58 | 6.65 |
 
-At ss_cold the replica word line rises 7.9 ps after wl15 (access bench). The split is far above its
-limit because the bitline keeps falling at 2 to 3 mV/ps through the two gates from done to sae,
-and the model carries both terms. Note that the VVDD time with CLK held high is 9.73 ns at
-ss_cold, close to the 10 ns that the project's row states.
+The split at the detector's output is the split when done crosses half supply, so it holds the
+detector's own delay. At ff, 1.32 V and -40 C, the crossing where the small header stage passes the
+most current, the wake bench gave 7.07 mA of peak supply current and 2.48 ns of wake (`signoff sim
+signoff/murrep.toml wake --corner ff_hot --at temp=-40`, run once on the wake rework's branch
+before its last edit of the bench's clock timing). The
+retention current at ff_hot splits as array 614 nA, header 278 nA, sleep control 177 nA, output
+latches 96 nA and gated PMOS bodies 9 nA. The self-test's 84 flip-flops on the always-on supply
+add 67 nA from the kit's fast Liberty (at -40 C, the only fast one) or 1.99 uA from the kit's
+transistor netlist of the flip-flop at ff_hot, which would make 3.16 uA in all (see Open items).
+
+The rework of the self-timing loop, against the first landing:
+
+| Figure | First landing | Now | Source of the first landing's figure |
+|---|---|---|---|
+| Split at sense enable, nominal, tt (mV) | 820 | 377 | read bench on 49d1393 at tt |
+| Split at sense enable, worst sample (mV) | 555 (sf_cold) | 252 (sf_cold) | CI of a9cf6b9 |
+| Word line at half supply after sae, tt (ps) | 598 | 266 | read bench on 49d1393 at tt, with the new measures |
+| Precharge clearance against open word lines, tt (ps) | -486 | 96 | the same run |
+| Read bench supply energy, one read, tt (pJ) | 1.04 | 1.36 | the same run, which still held the sleep control |
+| Macro supply current, tt, 50 MHz (uA) | 81.4 | 90.9 | CI of a9cf6b9 |
+| Read access, ss_cold (ns) | 2.64 | 2.45 | CI of a9cf6b9 |
+| Wake to first read, ss_cold (ns) | 6.64 | 5.13 | CI of a9cf6b9 |
+| Model split error, worst corner (%) | 11.0 | 1.8 | CI of a9cf6b9 |
+
+The energy of an access went up rather than down. The low bitline no longer falls to 0 V, but the
+stronger decoder, detector and sae
+stages cost about 0.2 pJ in the read bench (doc/design_notes.md), and the macro's 90.9 uA at
+50 MHz is 2.2 pJ an access against 1.95 pJ before, within the 200 uA row and above the 50 uA
+design target.
 
 The model bench printed, at each corner (split in mV, model against the transistors' read of the
-same corner on nominal devices, read failures per macro from the model):
+same corner on nominal devices):
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Split at sae, model (mV) | 742 | 665 | 757 | 574 | 739 | model |
-| Model against transistors (%) | 9.6 | 8.5 | 10.8 | 11.0 | 7.7 | model |
-| Split sigma over cell and replica mismatch (mV) | 35.4 | 48.4 | 26.2 | 40.3 | 34.3 | model |
-| Sense offset sigma (mV) | 8.3 | 8.1 | 8.4 | 8.2 | 8.4 | model, 16 sampled amplifiers |
-| Sense input noise, estimate (mV rms) | 4.7 | 5.7 | 4.5 | 1.7 | 6.4 | model, .noise |
-| Read failure per macro at the corner's supply | 5.4e-89 | 2.7e-39 | 2e-160 | 5.8e-42 | 7.5e-92 | model |
-| Read failure per macro at 0.6 V | 3.1e-05 | 0.16 | 1.5e-11 | 0.1 | 4.8e-13 | model |
+| Split at sae, model (mV) | 373.2 | 327.9 | 391.3 | 295.0 | 372.5 | model |
+| Split at sae, transistors (mV) | 377.3 | 330.5 | 392.6 | 292.5 | 379.3 | read bench in the model bench |
+| Model against transistors (%) | 1.09 | 0.80 | 0.34 | 0.84 | 1.81 | model |
+| Model's sae time against the transistors' (ps) | -0.97 | -3.27 | 0.19 | -0.42 | -1.16 | model |
+| Model's replica crossing against its timing run's (ps) | -1.03 | -3.27 | -0.75 | -1.48 | -1.22 | model |
 
-At low supply the model was checked against 100 transistor reads at ss_cold at each of 0.5 and
-0.55 V (`make low_supply`, doc/low_supply/summary.txt): 4 of 97 and 5 of 63 finished samples
-were sensed wrongly, against 3.7% and 1.2% from the model, but by mechanisms that the model does
-not carry (a flipped cell at 0.5 V, a lost decision with up to 181 mV of split at 0.55 V). The
-datasheet, doc/datasheet.md, has the details and the curves.
-
-The wake and sleep benches start asleep from the long-sleep state, which a 10 ms run of the whole
-macro settled to: bitlines at 38 to 46 mV and the replica bitline at 1.6 to 30 mV
-(doc/sweeps/sleep_state.txt). The split terms before and after the drawn column are in
-doc/runs/split_terms.txt, and the crossings of the specification's ranges in doc/crossings/.
+The model's read failure figures and the low-supply check in doc/low_supply/ and the datasheet are
+from the first landing and were not rerun. The wake and sleep benches start asleep from the
+long-sleep state, which a 10 ms run of the whole macro settled to (doc/sweeps/sleep_state.txt,
+rerun on this tree). The crossings of the specification's ranges in doc/crossings/ are from the
+first landing and were not rerun.
 
 ## Using it
 
@@ -374,52 +409,56 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 | sleep_state, vvdd_force, ready_race | murrep, or murrep_critical | the 10 ms sleep that sets the long-sleep state, VVDD forced with the header off, the first edge moved around READY; `make sweeps` | none |
 
 Seconds of one run against each bench's CPU budget, from the final CI run (`.ci/run` on a clean
-clone of a9cf6b9). They are ngspice's analysis time, or for the command benches the span of their
-run folders, and both are elapsed time: the low-supply reads shared the machine for the first 20
-minutes of that run, so these figures overstate the CPU that a bench needs (macro, for example,
-by up to 1.75 times). The last column gives the same bench's sum from the release run
-(`signoff run signoff/murrep.toml --release` on the same tree with documentation edits only),
-which had the 8 cores alone, so that there elapsed and CPU time agree; the budgets are held
-against it. The model's figure holds its 20 or so ngspice runs, and the flow's is elapsed time on
-8 threads (125 CPU seconds when it was measured with `time` on 3). For mismatch rows the range
-over the samples is given.
+clone of 4305bce with an empty HOME, with the 8 cores to itself). They are ngspice's analysis
+time, or for the model the CPU seconds that it writes into each deck's log, and for the other
+command benches the span of their run folders; with eight runs at once on 8 cores, elapsed and
+CPU time agree within a few percent. The budget of a run is the largest run of that CI plus 10%.
+For mismatch rows the range over the samples is given.
 
-| Bench | Budget a run (CPU s) | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs | Sum, CI (s) | Sum, alone (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| macro | 650 | 883 | 963 | 826 | 958 | 865 | 5 | 4496 | 2720 |
-| access | 120 | | 62 | | | | 1 | 62 | 46 |
-| read | 22 | 15 to 27 | 17 to 28 | 14 to 24 | 16 to 28 | 16 to 30 | 150 | 3249 | 1815 |
-| snm | 1 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 150 | 17 | 10 |
-| write | 1 | 0.3 to 0.8 | 0.3 to 0.6 | 0.3 to 0.6 | 0.3 to 0.5 | 0.3 to 0.5 | 150 | 54 | 39 |
-| drv | 2 | 0.9 to 1.6 | 0.7 to 1.0 | 0.8 to 0.9 | 0.9 to 1.1 | 0.8 to 0.9 | 150 | 129 | 130 |
-| wake | 170 | 151 | 147 | 150 | 142 | 143 | 5 | 732 | 684 |
-| sleep | 120 | | | 57 | | | 1 | 57 | 53 |
-| powerup | 180 | | 110 | 86 | | | 2 | 196 | 196 |
-| sleep_race | 80 | 29 | 50 | 31 | 33 | 30 | 5 | 172 | 158 |
-| sleep_short | 100 | 43 | 47 | 44 | 51 | 50 | 5 | 235 | 219 |
-| model | 150 | 74 | 81 | 66 | 70 | 74 | 5 | 366 | 359 |
-| bist, bist_reset | 10 each | 1, 0.4 | | | | | 2 | 1 | 2 |
-| bist_flow | 300 | 111 | | | | | 1 | 111 | 110 |
+| Bench | Budget a run (CPU s) | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs | Sum (s) |
+|---|---|---|---|---|---|---|---|---|
+| macro | 1072 | 932 | 974 | 898 | 965 | 920 | 5 | 4689 |
+| access | 37 | | 33 | | | | 1 | 33 |
+| read | 32 | 17 to 29 | 17 to 24 | 16 to 22 | 17 to 25 | 16 to 21 | 155 | 2951 |
+| snm | 0.3 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 150 | 17 |
+| write | 0.6 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 150 | 59 |
+| drv | 3 | 1 to 2 | 1 to 2 | 1 to 2 | 1 to 2 | 1 to 1 | 150 | 189 |
+| wake | 249 | 200 | 193 | 194 | 219 | 226 | 5 | 1033 |
+| sleep | 59 | | | 53 | | | 1 | 53 |
+| powerup | 207 | | 188 | 152 | | | 2 | 340 |
+| sleep_race | 44 | 36 | 37 | 40 | 38 | 39 | 5 | 191 |
+| sleep_short | 70 | 59 | 57 | 63 | 63 | 59 | 5 | 300 |
+| model | 130 | 118 | 113 | 94 | 116 | 105 | 5 | 546 |
+| write_pulse | 8 | | 5 to 7 | | 6 to 7 | | 60 | 393 |
+| bist, bist_reset | 3, 1 | 2.4, 0.8 | | | | | 2 | 3 |
+| bist_flow | 186 | 169 | | | | | 1 | 169 |
 
-The faults rerun their rows: bitcell_crossed_pullup the 150 snm runs (budget 150 s),
-bitcell_narrow_access the model at five corners (750 s), bist_down_read_polarity the self-test
-bench (10 s), and dropped_bitline_via the column's LVS. The budgets add up to 195 CPU minutes,
-faults and about 200 CPU seconds for the column configuration included, within the 200 CPU
-minutes that CI may spend on a 2-core machine. The final CI run, `.ci/run` on a clean clone of
-a9cf6b9 with an empty HOME, took 26.2 minutes of wall time on 8 cores while the machine was also
-running the low-supply reads, and 121.8 CPU minutes in all (7249 s user and 56 s system time of
-every process, from `time`): both configurations, every fault, the pytest tests and the model
-loading of every ngspice run. On 2 cores that is about 61 minutes of CI's 120.
+The faults rerun their rows or tests: bitcell_crossed_pullup the 150 snm runs (25 s of wall
+time), precharge_from_wl_en the read bench at five corners (48 s of wall time, about 110 CPU s),
+model_one_term the model's pytest file (7 s), bist_down_read_polarity the self-test bench (3 s),
+and dropped_bitline_via the column's LVS. The whole CI run took 26.0 minutes of wall time on 8
+cores and 198.0 CPU minutes in all (11823.7 s user and 57.3 s system time of every process, from
+`time`): both configurations, every fault, the pytest tests and the model loading of every ngspice
+run. On 2 cores that is about 99 minutes of CI's 120.
+
+That is within the 200 CPU minutes, but with no margin: the budgets above add up to about 250 CPU
+minutes, and nothing is left for the write-assist variant, which was to have about 40. The macro
+bench (78 minutes) and the read bench (49 minutes) are most of it. Against the first landing's
+release run, a read run grew from a mean of 12 to 19 s and a macro run from 544 to 938 s, most
+likely because an access now has more separate edges (the done latch, the replica word line's
+sense, precharge, act and sae each switch at their own time), which was not measured further. The variant needs its share back from these two before it
+lands, for example from fewer cycles or a coarser idle step in the macro bench.
 
 The large transients run at reltol 1e-3 with vntol 1e-5, abstol 1e-10 and a 1e12 ohm shunt on
 every node, and the read bench at reltol 1e-3 with abstol 1e-11 and the shunt. The wake,
-sleep_short and read benches hold their largest step to 0.1 ns and ready_race to 0.05 ns.
+sleep_short and read benches hold their largest step to 0.1 ns, the macro bench to 0.2 ns and
+ready_race to 0.05 ns, and every generated bench and the read bench use KLU.
 `doc/design_notes.md` says why.
 
 ## Release
 
 `signoff run --release` was run once on each configuration, on the tree of commit a9cf6b9 with
-documentation edits only. Their checks and last lines, as printed:
+documentation edits only, and was not run again on the reworked loop. Their checks and last lines, as printed:
 
 ```
 signoff 1.6c: column (analog, ihp-sg13g2); logs in build/signoff/column
@@ -460,7 +499,7 @@ write-assist variant for lower supply, which the specification announces for lat
 nothing else. Design failures met on the way are in `doc/design_notes.md`, and the review of the
 plan in `doc/design_review.rst`.
 
-These are known and written down, but gate nothing. The first four are design goals of the loop
+These are known and written down, but gate nothing. The first four are goals of the loop
 and wake rework that were not reached; each has its attempts in `doc/design_notes.md`.
 
 - The split at sense enable on nominal devices at tt is about 380 mV, against a goal of 150 to
@@ -471,6 +510,8 @@ and wake rework that were not reached; each has its attempts in `doc/design_note
   header stage to READY, against 1.2 ns in the budget.
 - The sleep control leaks 177 nA at ff_hot against its 20 nA budget, and the header 278 nA
   against 200 nA. The retention current, 1.17 uA, is within its 3 uA row.
+- The whole CI takes 198.0 CPU minutes, within the 200, but the 40 minutes that the write-assist
+  variant was to have are not left over (section Benches).
 - The self-test's 84 flip-flops on the always-on supply leak about 2.0 uA at ff_hot, from the kit's
   transistor netlist of the flip-flop in the sleep bench (the kit's only fast Liberty, at -40 C,
   gives 67 nA). With the macro that is about 3.2 uA, above 3 uA. The specification's row covers

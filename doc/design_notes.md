@@ -253,6 +253,9 @@ step to 0.2 ns, which ran the fs_hot deck through 40 ns, and uses KLU, which too
 126 ns cut of the tt deck (103 against 132 CPU s).
 
 
+
+**The first CI run of the reworked loop spent 264 CPU minutes.** It failed too, on the stalls above, and its read runs took 24 to 58 s and its macro runs 1161 to 1535 s of elapsed time, while other simulations shared the machine. The read bench without the sleep control and with KLU, KLU in every generated bench (a fifth off a 126 ns cut of the macro bench) and the model's planted fault on its own tests instead of five model runs brought the final CI run, with the machine to itself, to 198.0 CPU minutes. That is within the 200, but the 40 minutes meant for the write-assist variant are not left over.
+
 ## Model
 
 Each note below was found by comparing the model bench's split with the read bench at tt (`signoff sim signoff/murrep.toml model --corner tt`, the read bench's waveforms written out from a copy of its deck).
@@ -273,7 +276,7 @@ Each note below was found by comparing the model bench's split with the read ben
 
 **The failure curve first took its figures from the wrong read.** The prediction at each supply took the read with the smaller split, and its sigma and failure with it. At tt 0.7 V that was the read of a 1 (split 410 mV, sigma 39 mV), while the read of a 0 had the larger split but more spread (sigma 57 mV) and was far more likely to fail, so the curve fell from 0.7 to 0.8 V the wrong way (CI run of 9dffaec, 2e-22 at 0.7 V against 2e-18 at 0.8 V). The split figures still come from the read with the smaller split, as the read bench reports it, and the failure figures now from the read more likely to fail (2e-10 at 0.7 V in the CI run of a9cf6b9).
 
-**The model's error was timing, not the sae edge.** The first landing's model read 8 to 11% below the transistors, which these notes put down to the sae edge lifting the high bitline in the last 60 ps. That was wrong. At tt the model sensed 21.5 ps early: its timing run timed a first access from `.ic` without the column, 11 ps fast, and its replica integration was 6 ps early, while at the model's own instant the transistors' split was within 0.45%. The model now takes its edges from the read bench's own read after a write (word line 10% point to sae at tt: 226.4 ps in the old timing run, 233.1 ps in the new one, 233.0 ps in the read bench), and the level of the high bitline from the same run, because that line rises about 10 mV with the word line and 17 mV with the sae edge, which no separate block run reproduced. Its sense time is within 0.6 to 2.4 ps of the transistors' and its split within 0.2 to 1.6% at every corner (`signoff sim signoff/murrep.toml model --corner C` on the model's branch, 12aa873).
+**The model's error was timing, not the sae edge.** The first landing's model read 8 to 11% below the transistors, which these notes put down to the sae edge lifting the high bitline in the last 60 ps. That was wrong. At tt the model sensed 21.5 ps early: its timing run timed a first access from `.ic` without the column, 11 ps fast, and its replica integration was 6 ps early, while at the model's own instant the transistors' split was within 0.45%. The model now takes its edges from the read bench's own read after a write (word line 10% point to sae at tt: 226.4 ps in the old timing run, 233.1 ps in the new one, 233.0 ps in the read bench), and the level of the high bitline from the same run, because that line rises about 10 mV with the word line and 17 mV with the sae edge, which no separate block run reproduced. Its sense time is within 0.6 to 2.4 ps of the transistors' and its split within 0.2 to 1.6% at every corner (`signoff sim signoff/murrep.toml model --corner C` on the model's branch, 12aa873). The reference read itself was run once more at reltol 1e-4 at tt, from the model bench's copy of the read bench: its split moved from 385.16 to 385.82 mV (0.17%), and sae after the word line's half swing from 168.65 to 169.56 ps, for 47 s of analysis against about 28 s.
 
 **The replica capacitance run failed at ff_hot with sixteen cells on rwl.** The sink current is 1.47 mA, and the line fell in about 25 ps, inside the sink's 10 ps edge; at tt the run measured only below 0.5 V and held 24.97 fF above it, against 19.6 to 21 fF. The sink edge is now 1 ps, the fit starts 2 ps after it, on 1000 points.
 
