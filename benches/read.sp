@@ -12,9 +12,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the grid, with the decoupling that the always-on domain puts beside the macro
-* With the 2 ohm alone, vdd carried only junctions and gates, a time constant of about a ps, and a
-* sense edge's current step stalled the step control on it. 20 pF is what a few hundred um of
-* standard-cell rows and decap fill give, a plain kit capacitor as the MIM model's 55 mOhm stalls too.
+* 20 pF is what a few hundred um of standard-cell rows and decap fill give. It is a plain kit
+* capacitor, because the MIM model's 55 mOhm stalled the step control. It did not cure the
+* stalls on vdd, which came from steps across the access edge (doc/design_notes.md).
 vsupply vdd_src 0 {vdd}
 xsupply_r vdd_src vdd Rparasitic r=2
 xsupply_c vdd 0 cparasitic c=20p

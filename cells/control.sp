@@ -73,7 +73,7 @@ xfinish_n finish finish_n vss vss sg13_lv_nmos w=1.80u l=0.13u
 
 * sense enable on reads, only while act and never before READY
 * go is settled long before done, so done reaches sae through a two-high NAND and
-* one NAND whose single 16 um PMOS drives the sixteen amplifier tails and isolation
+* one NAND whose single 24 um PMOS drives the sixteen amplifier tails and isolation
 * gates, about 35 um. The finish latch holds sae through the replica's recovery.
 xgo_pr go_n rd vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xgo_py go_n ready vvdd vdd sg13_lv_pmos w=0.45u l=0.13u

@@ -357,17 +357,15 @@ def offset_deck(header, netlist, supply, c_bitline, count, span, steps):
               "vsae_src sae_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
               "xdrv_sae sae sae_src vdd 0 sg13g2_buf_4"]
     for index in range(count):
-        lines += [f"vbl{index} bl_src{index} 0 {{vdd}}",
-                  f"vblb{index} blb_src{index} 0 {{vdd}}",
-                  f"xbl_res{index} bl_src{index} bl{index} Rparasitic r=2k",
-                  f"xblb_res{index} blb_src{index} blb{index} Rparasitic r=2k",
-                  f"xbl_cap{index} bl{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
-                  f"xblb_cap{index} blb{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}",
-                  f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp"]
+        for side in ("bl", "blb"):
+            lines += [f"v{side}{index} {side}_src{index} 0 {{vdd}}",
+                      f"x{side}_res{index} {side}_src{index} {side}{index} Rparasitic r=2k",
+                      f"x{side}_cap{index} {side}{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}"]
+        lines.append(f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp")
     lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "set unresolved = 0"]
     # the intervals live in variables, because each analysis makes a new plot of vectors
-    lines += [f"set low{index} = {-span} high{index} = {span}".replace(f" high{index}", f"\nset high{index}")
-              for index in range(count)]
+    for index in range(count):
+        lines += [f"set low{index} = {-span}", f"set high{index} = {span}"]
     for _ in range(steps):
         for index in range(count):
             lines += [f"let middle = ($low{index} + $high{index}) / 2",

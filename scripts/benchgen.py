@@ -46,6 +46,8 @@ def drivers(waves):
     return lines
 
 
+# KLU also finds the operating point of the whole macro asleep in about 60 s, where the sparse
+# solver's gmin stepping took about 250 s of the wake run at ss_cold.
 RELTOL = ["* The project's reltol of 1e-4 doubles the run time of these large transients for about 3% in a split.",
           "* At 1e-3 alone the step control stalled on vdd at the cold corners, and the looser absolute tolerances cure it.",
           "* The 1e12 ohm shunt on every node gives the nets that float in sleep and the dummy gates a path to ground,",

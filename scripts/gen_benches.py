@@ -190,9 +190,6 @@ WAKE_BUDGET_NS = {"small": 0.4, "ready": 1.2, "edge": 0.5, "read": 2.2}
 # 0.6 ns at ss_cold (0.06 and 0.16 ns in the OR gate), the first edge that the user's rule allows.
 RULE_LINE_NS = 0.44
 
-# The sparse solver spent about 250 of the 370 CPU seconds of the wake run at ss_cold on the operating
-# point of the whole macro asleep, with gmin stepping. KLU finds the same point in about 60 s.
-
 
 def clock_by_rule(lines):
     """Drive clk from READY delayed by the user's rule, so that the first edge after wake comes as early as it may."""

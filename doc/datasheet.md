@@ -10,9 +10,9 @@ beside the macro and tests it at power-up and on request.
 
 Note that the tables and curves of this datasheet come from the first landing (the CI run of
 a9cf6b9) and were not rerun after the rework of the self-timing loop and the wake. That rework
-changed the split at sense enable (now about 300 to 400 mV on nominal devices), the wake (5.1 ns
-at ss_cold), the model's agreement and the read failure curve. The README's results hold the
-figures of the current tree.
+changed the split at sense enable (293 to 393 mV on nominal devices, extracted column), the wake
+(5.13 ns at ss_cold, extracted columns), the model's agreement and the read failure curve, all from
+the CI run of 4305bce. The README's results hold the figures of the current tree.
 
 ## Block diagram
 

@@ -162,10 +162,11 @@ With all sixteen cells on the replica word line, the replica bitline reaches the
 about 45 ps after the word line's half swing, and the three stages after it take about 40 to 50 ps
 each at tt whatever their width, because each is loaded mostly by the next. The real bitline
 slews about 2.3 mV/ps by then, so about 125 ps of gates leave 300 to 400 mV. The best figure is
-step 4, kept, with 300 mV at sf_cold and 338 mV at ss_cold. A lower split needs fewer stages
+step 4, kept (in the final CI run of 4305bce, 293 mV nominal at sf_cold and 331 mV at ss_cold). A lower split needs fewer stages
 between the replica and sae (a detector that is itself the sae driver would load the replica
 bitline with tens of um of gate) or a reference for the detector, and the macro's margin does not
-call for either: the worst of 40 samples at ss_cold (seed 4242) was 280 mV against the 60 mV limit.
+call for either: the worst sample of that CI run was 252 mV (sf_cold) and the worst of 40 samples at
+ss_cold with each of two held-out seeds 276 and 282 mV, against the 60 mV limit.
 
 **The word line fell slower than it rose.** Its driver had 0.8 um pull-downs against an 8.0 and
 5.5 um PMOS stack, and the NAND3 above it a 1.2 um PMOS. The pull-downs are now 2.0 um and the
