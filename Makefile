@@ -15,6 +15,7 @@ netlists:
 	$(PYTHON) scripts/gen_tops.py cells
 	$(PYTHON) scripts/gen_benches.py benches
 	$(PYTHON) scripts/gen_cases.py benches
+	$(PYTHON) scripts/gen_write_pulse.py benches
 
 # the drawn column, build/gds/column.gds
 layout:

@@ -34,7 +34,7 @@ xben wl_en en_in vvdd 0 sg13g2_buf_4
 vclamp clamp_in 0 pwl(0 0 12n 0 12.05n {vdd} 60n {vdd} 60.05n 0)
 xbclamp clamp clamp_in vdd 0 sg13g2_buf_4
 
-xdut a0 a1 a2 a3 wl_en clamp
+xdut a0 a1 a2 a3 wl_en vvdd_dut clamp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 + vvdd_dut vdd_dut 0 row_decoder
 

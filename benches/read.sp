@@ -43,8 +43,8 @@ xrbl_sense_n 0 rbl 0 0 sg13_lv_nmos w=0.15u l=0.50u
 
 * the blocks on the path, as in murrep_critical, with READY high and the header on
 xheader 0 0 0 vvdd vdd 0 header
-xcontrol act we a15 a15 a15 a15 done rwl vdd_io al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd 0 control
-xdecoder al0 al1 al2 al3 wl_en 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
+xcontrol act we a15 a15 a15 a15 done rwl vdd_io al0 al1 al2 al3 hold hold_n wl_en wl_reset_n pre_n wr_en sae sae_n finished idle vvdd vdd 0 control
+xdecoder al0 al1 al2 al3 wl_en wl_reset_n 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd vdd 0 row_decoder
 xreplica rwl pre_n rbl done vvdd vdd 0 replica
 xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae out outb vvdd vdd 0 column
 xwrite d15 hold hold_n wr_en bl blb vvdd vdd 0 write_driver
@@ -171,6 +171,11 @@ let settle1 = ((t_data1) + (t_datan1) + mag((t_data1) - (t_datan1))) / 2
 let settle0 = ((t_data0) + (t_datan0) + mag((t_data0) - (t_datan0))) / 2
 let latch_margin_ps = 1e12 * ((t_saef1 - settle1) + (t_saef0 - settle0) - mag((t_saef1 - settle1) - (t_saef0 - settle0))) / 2
 
+* low bitline when the word line has fallen to half supply, the lower of the two reads
+meas tran low_wlf1 find v(blb) at=$&t_wlf1
+meas tran low_wlf0 find v(bl) at=$&t_wlf0
+let bitline_at_wl_fall_mv = 1000 * ((low_wlf1) + (low_wlf0) - mag((low_wlf1) - (low_wlf0))) / 2
+
 * precharge against open word lines, every access
 * A precharge device conducts once pre_n is a tenth of the supply below it, and an
 * access device once its word line is a tenth above ground. The clearance is the
@@ -235,7 +240,7 @@ let energy_read_pj = 1e12 * (e_read1 + e_read0) / 2
 let energy_write_pj = 1e12 * (e_write1 + e_write0) / 2
 
 print split_mv split_detector_mv split_zero_mv split_one_mv bit_errors bits_checked
-print wl_after_sae_ps sae_width_ps latch_margin_ps precharge_clearance_ps write_hold_ps
+print wl_after_sae_ps bitline_at_wl_fall_mv sae_width_ps latch_margin_ps precharge_clearance_ps write_hold_ps
 print wl_pulses_min wl_pulses_max energy_read_pj energy_write_pj
 .endc
 .end

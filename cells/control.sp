@@ -15,7 +15,7 @@ xfb_n2 q_n hold fb_n vss sg13_lv_nmos w=0.15u l=0.13u
 xfb_n1 fb_n q vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends input_latch
 
-.subckt control act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd vss
+.subckt control act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en wl_reset_n pre_n wr_en sae sae_n finished idle vvdd vdd vss
 
 * access state from the always-on side
 * act_n drives the word line enable and the hold inverter, about 14 um
@@ -67,9 +67,10 @@ xfin_pr fin_p1 rd vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xfin_pl fin_p2 write_late fin_p1 vdd sg13_lv_pmos w=0.45u l=0.13u
 xfin_pw fin_p2 we_l fin_p1 vdd sg13_lv_pmos w=0.45u l=0.13u
 xfin_pf finish_n finish fin_p2 vdd sg13_lv_pmos w=0.45u l=0.13u
-* drives the word line enable's pull-down and its series PMOS, about 12 um
-xfinish_p finish finish_n vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
-xfinish_n finish finish_n vss vss sg13_lv_nmos w=1.80u l=0.13u
+* drives wl_en's 8 um series PMOS and 3 um pull-down, the word line reset's 5.6 um,
+* the sae hold and the release NAND, about 17 um
+xfinish_p finish finish_n vvdd vdd sg13_lv_pmos w=4.00u l=0.13u
+xfinish_n finish finish_n vss vss sg13_lv_nmos w=2.70u l=0.13u
 
 * sense enable on reads, only while act and never before READY
 * go is settled long before done, so done reaches sae through a two-high NAND and
@@ -107,7 +108,14 @@ xsae_nr sae ready_n vss vss sg13_lv_nmos w=1.20u l=0.13u
 xsaen_p sae_n sae vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
 xsaen_n sae_n sae vss vss sg13_lv_nmos w=1.80u l=0.13u
 
-* word line enable, act and not finish, drives seventeen decoder inputs
+* word line reset, one gate after finish
+* It pulls the five high predecode outputs of the decoder up against their NAND3
+* stacks, so the word line does not wait for wl_en to discharge its 39 um of NAND3
+* gates. It drives five 3 um pull-ups, 15 um, and falls in about 30 ps at tt.
+xwlr_p wl_reset_n finish vvdd vdd sg13_lv_pmos w=2.40u l=0.13u
+xwlr_n wl_reset_n finish vss vss sg13_lv_nmos w=3.20u l=0.13u
+
+* word line enable, act and not finish, into five NAND3s of the decoder, about 39 um
 * act_n sits next to the output, finish is already low when an access starts.
 xwl_pf wl_s finish vvdd vdd sg13_lv_pmos w=8.00u l=0.13u
 xwl_pa wl_en act_n wl_s vdd sg13_lv_pmos w=8.00u l=0.13u
@@ -137,6 +145,23 @@ xwr_nw wr_s1 we_l wr_s2 vss sg13_lv_nmos w=1.80u l=0.13u
 xwr_nr wr_s2 release_n vss vss sg13_lv_nmos w=1.80u l=0.13u
 xwrb_p wr_en wr_g vvdd vdd sg13_lv_pmos w=5.40u l=0.13u
 xwrb_n wr_en wr_g vss vss sg13_lv_nmos w=3.60u l=0.13u
+
+* done reset while precharge is on
+* The detector's long NMOS alone took done down 0.9 to 1.0 ns after the replica
+* bitline was restored. This one wins over the detector's 4 um PMOS while the
+* replica bitline is still low (done below about 0.3 of the supply at ss_cold), so
+* done falls within a gate of precharge and stays low through a wake's ramp. Its
+* drain adds about 1 fF to done, which the read timing carries.
+xdrst_p pre_on pre_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xdrst_n pre_on pre_n vss vss sg13_lv_nmos w=0.60u l=0.13u
+xdone_rst done pre_on vss vss sg13_lv_nmos w=3.00u l=0.13u
+
+* loop idle, to the always-on clock gating, which re-arms only on it
+* write_late is done after two inverters, so its fall also says done is low.
+xidle_pl idle_s write_late vvdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xidle_ps idle sae idle_s vdd sg13_lv_pmos w=0.60u l=0.13u
+xidle_nl idle write_late vss vss sg13_lv_nmos w=0.30u l=0.13u
+xidle_ns idle sae vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * precharge, off with act, back once the word lines are gone and the write drivers off
 * pre_n = act and (release_n or wr_en), so on a write precharge follows wr_en falling.

@@ -33,7 +33,7 @@ xnb nb b nc vss sg13_lv_nmos w={nw} l=0.13u
 xnc nc c vss vss sg13_lv_nmos w={ncw} l={ncl}
 .ends sleep_nand3
 
-.subckt sleep_control clk ce sleep done vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd vss
+.subckt sleep_control clk ce sleep done vvdd rbl idle act rst ready clamp iso small_n big_n vclamp vdd vss
 
 * clock gating latch, transparent while clk is low
 * Neither READY nor the grant can change en while clk is high, so an access is never cut short.
@@ -90,9 +90,17 @@ xarm_p3 armed armed_n arm_s2 vdd sg13_lv_pmos w=1.35u l=0.13u
 xarm_n1 armed act vss vss sg13_lv_nmos w=0.30u l=0.13u
 xarm_n2 armed grant vss vss sg13_lv_nmos w=0.30u l=0.13u
 xarm_n3 armed armed_n vss vss sg13_lv_nmos w=0.30u l=0.13u
+* armed is set only while clk is low and the loop is idle: the replica bitline sensed
+* restored and the control's idle (done, the write timer and sae low). An edge
+* before that finds armed low and is ignored as a whole. idle comes from the gated
+* rail and sits at 0 V in sleep, where the grant holds armed low anyway.
 xarmn_p1 armn_s1 clk_n vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xarmn_pi armn_s1 idle vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xarmn_pr armn_s1 rbl_ok vdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xarmn_p2 armed_n armed armn_s1 vdd sg13_lv_pmos w=0.90u l=0.13u
-xarmn_n1 armed_n clk_n vss vss sg13_lv_nmos w=0.30u l=0.13u
+xarmn_n1 armed_n clk_n armn_s2 vss sg13_lv_nmos w=0.45u l=0.13u
+xarmn_ni armn_s2 idle armn_s3 vss sg13_lv_nmos w=0.45u l=0.13u
+xarmn_nr armn_s3 rbl_ok vss vss sg13_lv_nmos w=0.45u l=0.13u
 xarmn_n2 armed_n armed vss vss sg13_lv_nmos w=0.30u l=0.13u
 xacts_p1 act_s_n g_acc vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xacts_p2 act_s_n armed vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -169,10 +177,10 @@ xvcl grant small_n big_n vclamp_n vdd vss sleep_nand3 pw=0.90u nw=0.60u ncw=0.30
 * clamp gate of 4 um
 xvclb vclamp_n vclamp vdd vss sleep_inverter pw=1.80u nw=1.20u
 
-* rail restored, set once the replica bitline is up, cleared by the grant
+* rail restored, set once the replica bitline is up and the loop idle, cleared by the grant
 * The replica bitline falls on every read, so the latch, not the sensor, holds the
 * large stage on and READY high.
-xrset rbl_ok grant_n ready_s_n vdd vss sleep_nand2 pw=0.45u nw=0.90u
+xrset rbl_ok grant_n idle ready_s_n vdd vss sleep_nand3 pw=0.45u nw=0.90u ncw=0.90u
 xrdyq ready_s_n ready_qn ready_q vdd vss sleep_nand2 pw=1.20u nw=0.60u
 xrdyqn ready_q grant_b ready_qn vdd vss sleep_nand2 pw=0.45u nw=0.60u
 

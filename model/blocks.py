@@ -176,7 +176,7 @@ def replica_line_deck(header, netlist, supply, amps):
     lines = [opening("replica bitline capacitance", header, netlist)]
     lines += ["vhigh high 0 {vdd}", "vlow low 0 0",
               "xreplica low high rbl done high high 0 replica", RBL_WIRE.format(node="rbl"),
-              "xsleep low high low low high rbl act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
+              "xsleep low high low low high rbl low act rst ready clamp iso small_n big_n vclamp high 0 sleep_control",
               # the control's gates on done: done latch, sae gate and write timer
               "xdone_load_n 0 done 0 0 sg13_lv_nmos w=7.5u l=0.13u",
               "xdone_load_p high done high high sg13_lv_pmos w=1.05u l=0.13u",

@@ -18,8 +18,18 @@ BITLINE_WIRE_FF = 9.7
 WORDLINE_WIRE_PER_COLUMN_FF = 1.4
 
 
-def wire(name, net, ff):
-    return f"x{name} {net} vss cparasitic c={{{ff:.1f}e-15/cap_cpara}}"
+def wire(name, net, ff, ground="vss"):
+    return f"x{name} {net} {ground} cparasitic c={{{ff:.1f}e-15/cap_cpara}}"
+
+
+def replica_row_loads(ground="vss"):
+    """The replica word line's gates beyond the replica cells, and the wires of both replica lines."""
+    return [
+        "* replica row load, a real row has 32 access gates; the control's sense of rwl is one of them",
+        f"xrwl_load {ground} rwl {ground} {ground} sg13_lv_nmos w={(2 * COLUMNS - ACTIVE_REPLICA_CELLS) * ACCESS_W_UM - RWL_SENSE_GATE_UM:.2f}u l=0.13u",
+        wire("rwl_wire", "rwl", COLUMNS * WORDLINE_WIRE_PER_COLUMN_FF, ground),
+        wire("rbl_wire", "rbl", BITLINE_WIRE_FF, ground),
+    ]
 
 
 def header(name):
@@ -31,20 +41,15 @@ def shared_blocks():
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     return [
         "* always-on control and header",
-        "xsleep clk ce sleep finished vvdd rbl act rst ready clamp iso small_n big_n vclamp vdd vss sleep_control",
+        "xsleep clk ce sleep finished vvdd rbl idle act rst ready clamp iso small_n big_n vclamp vdd vss sleep_control",
         "xheader small_n big_n vclamp vvdd vdd vss header",
         "",
         "* gated periphery",
-        "xcontrol act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en pre_n wr_en sae sae_n finished vvdd vdd vss control",
-        f"xdecoder al0 al1 al2 al3 wl_en clamp {wordlines} rwl vvdd vdd vss row_decoder",
+        "xcontrol act we a0 a1 a2 a3 done rwl ready al0 al1 al2 al3 hold hold_n wl_en wl_reset_n pre_n wr_en sae sae_n finished idle vvdd vdd vss control",
+        f"xdecoder al0 al1 al2 al3 wl_en wl_reset_n clamp {wordlines} rwl vvdd vdd vss row_decoder",
         "xreplica rwl pre_n rbl done vvdd vdd vss replica",
         "",
-        "* replica row load, a real row has 32 access gates; the control's sense of rwl is one of them",
-        f"xrwl_load vss rwl vss vss sg13_lv_nmos w={(2 * COLUMNS - ACTIVE_REPLICA_CELLS) * ACCESS_W_UM - RWL_SENSE_GATE_UM:.2f}u l=0.13u",
-        wire("rwl_wire", "rwl", COLUMNS * WORDLINE_WIRE_PER_COLUMN_FF),
-        wire("rbl_wire", "rbl", BITLINE_WIRE_FF),
-        "",
-    ]
+    ] + replica_row_loads() + [""]
 
 
 def column_io(c):

@@ -379,3 +379,14 @@ def test_asleep_sense_amplifiers_start_unbalanced_in_every_column():
     assert values["xdut.xcolumn15.xsense_latch"] == "0" and values["xdut.xcolumn15.xsense_latchb"] == "0.001"
     assert values["xdut.xcolumn0.xsense.latch"] == "0" and values["xdut.xcolumn0.xsense.latchb"] == "0.001"
     assert sum(node.endswith("latchb") for node in values) == COLUMNS
+
+
+def test_write_pulse_is_current_and_loads_rwl_as_the_tops():
+    import gen_tops
+    import gen_write_pulse
+    text = (ROOT / "benches" / "write_pulse.sp").read_text()
+    assert text == gen_write_pulse.HEAD + "\n".join(gen_write_pulse.fixture()) + "\n\n" + gen_write_pulse.TAIL
+    top = (ROOT / "cells" / "murrep_critical.sp").read_text()
+    load = next(line for line in top.splitlines() if line.startswith("xrwl_load "))
+    assert load.replace(" vss", " 0") in text.splitlines()
+    assert "\n".join(gen_tops.replica_row_loads(ground="0")) in text
