@@ -203,14 +203,22 @@ def clock_by_rule(lines):
 
 
 def wake_bench():
-    """Wake from a long sleep and read word 15, write it with SLEEP 0.3 ns after its edge and CLK held high, wake again, read it back."""
-    top, word = "murrep", ROWS - 1
+    """Wake from a long sleep and read word 15 and then word 14, its inverse, so that every Q bit shows a read;
+    write word 15 with SLEEP 0.3 ns after its edge and CLK held high; wake again with a free-running 50 MHz
+    clock through the ramp, and read it back."""
+    top, word, other = "murrep", ROWS - 1, ROWS - 2
     stored = {row: checkerboard(row) for row in range(ROWS)}
     written = inverse(stored[word])
-    sleep_fall, first_check, write_edge = 1.0, 8.0, 9.5
+    sleep_fall, first_check, second_edge = 1.0, 8.0, 10.0
+    second_check = second_edge + 3.5
+    write_edge = second_edge + 5.0
     clock_fall = write_edge + VVDD_LOW_LIMIT_NS + 5.5
     second_wake = clock_fall + 2
-    check = second_wake + 8
+    # the free-running clock after the second wake: an edge 1 ns into the ramp, which READY must
+    # hold off, and the next one 20 ns later, which reads
+    ramp_edge = second_wake + 1.0
+    read_edge = ramp_edge + PERIOD_NS
+    check = read_edge + 8
     stop = check + 0.5
     waves = Waves(INPUTS + ["wake_window"], high=("sleep",))
     waves.set("ce", 0.5, 1)
@@ -218,13 +226,19 @@ def wake_bench():
         waves.set(f"a{b}", 0.5, 1)
     waves.set("wake_window", 0.5, 1)
     waves.set("wake_window", first_check, 0)
+    waves.set("a0", first_check + 0.5, (other >> 0) & 1)
+    waves.set("clk", second_edge, 1)
+    waves.set("clk", second_edge + 2.5, 0)
+    waves.set("a0", second_edge + 1.5, 1)
     waves.set("we", write_edge - 1, 1)
     for c in range(COLUMNS):
         waves.set(f"d{c}", write_edge - 1, written[c])
     waves.set("clk", write_edge, 1)
     waves.set("clk", clock_fall, 0)
     waves.set("we", clock_fall + 1, 0)
-    waves.set("wake_window", clock_fall + 1, 1)
+    waves.set("clk", ramp_edge, 1)
+    waves.set("clk", ramp_edge + PERIOD_NS / 2, 0)
+    waves.set("clk", read_edge, 1)
     lines = clock_by_rule(common("sleep and wake of the whole murrep", top, waves))
     lines = [line for line in lines if not line.startswith("vsleep_src ")]
     edges = [(sleep_fall, 0), (f"{write_edge:g}+sleep_offset", 1), (second_wake, 0)]
@@ -250,6 +264,8 @@ def wake_bench():
             first.append(f"t_q{c}")
         lines.append(f"meas tran q{c}_first find v(q{c}) at={first_check - 0.5:g}n")
         terms.append(level_error(f"q{c}_first", stored[word][c]))
+        lines.append(f"meas tran q{c}_second find v(q{c}) at={second_check:g}n")
+        terms.append(level_error(f"q{c}_second", stored[other][c]))
     lines += last_edge("t_last", first)
     lines += ["", "* inrush up to the first edge, the rails and the header's drop in the first access, sae on the ramp",
               "let supply_current = -i(vsupply)", "let header_drop = v(vdd) - v(xdut.vvdd)",
@@ -258,9 +274,10 @@ def wake_bench():
               f"meas tran array_low min v(vdd) from=$&t_sleep_low to={first_check:g}n",
               f"meas tran vvdd_access_low min v(xdut.vvdd) from=$&t_edge to={first_check:g}n",
               f"meas tran drop_access max header_drop from=$&t_edge to={first_check:g}n",
-              "meas tran sae_ramp max v(xdut.sae) from=$&t_sleep_low to=$&t_ready"]
+              "meas tran sae_ramp max v(xdut.sae) from=$&t_sleep_low to=$&t_ready",
+              f"meas tran drop_write max header_drop from={write_edge:g}n to={write_edge + 3:g}n"]
     lines += ["", "* the write with CLK held high: grant and vvdd low before CLK falls",
-              "meas tran t_write_edge when v(clk)=$&half rise=2", "meas tran t_clock_fall when v(clk)=$&half fall=2",
+              "meas tran t_write_edge when v(clk)=$&half rise=3", "meas tran t_clock_fall when v(clk)=$&half fall=3",
               f"meas tran t_grant when v(xdut.xsleep.grant)=$&half rise=1 from={write_edge - 1:g}n",
               f"meas tran t_vvdd_low when v(xdut.vvdd)=$&tenth fall=1 from={write_edge - 1:g}n", ""]
     lines += ["* the read after the second wake, and all 256 storage nodes"]
@@ -287,10 +304,11 @@ def wake_bench():
     lines += [f"let budget_{name}_ns = {value:g}" for name, value in WAKE_BUDGET_NS.items()]
     lines += ["let inrush_ma = inrush_peak * 1e3", "let supply_peak_ma = supply_peak * 1e3", "let array_low_v = array_low",
               "let vvdd_access_low_v = vvdd_access_low", "let header_drop_pct = 100 * drop_access / supply_level",
+              "let header_drop_write_pct = 100 * drop_write / supply_level",
               "let sae_ramp_v = sae_ramp",
               "print t_wake_ns t_ready_ns bit_errors bits_checked clock_high_errors winner t_grant_ns t_vvdd_low_ns",
               "print step_small_ns budget_small_ns step_ready_ns budget_ready_ns step_edge_ns budget_edge_ns step_read_ns budget_read_ns",
-              "print inrush_ma supply_peak_ma array_low_v vvdd_access_low_v header_drop_pct sae_ramp_v", ".endc", ".end"]
+              "print inrush_ma supply_peak_ma array_low_v vvdd_access_low_v header_drop_pct header_drop_write_pct sae_ramp_v", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -173,10 +173,11 @@ def test_wake_write_has_sleep_after_its_edge_and_clock_held_high(wake):
     waves = sources(wake)
     rises = [time for (time, level), (_, before) in zip(waves["clk"][1:], waves["clk"]) if level and not before]
     falls = [time for (time, level), (_, before) in zip(waves["clk"][1:], waves["clk"]) if not level and before]
-    edge = rises[0] - EDGE_NS / 2
+    write = next(time for time in rises if level_at(waves["we"], time) == 1)
+    edge = write - EDGE_NS / 2
     assert f"{{({edge:g}+sleep_offset+{EDGE_NS / 2:g})*1e-9}} {{1*vdd}}" in wake
     assert ".param sleep_offset=0.3" in wake
-    assert falls[0] - edge > gen_benches.VVDD_LOW_LIMIT_NS + 5
+    assert next(time for time in falls if time > write) - edge > gen_benches.VVDD_LOW_LIMIT_NS + 5
     assert level_at(waves["we"], edge) == 1
     assert [level_at(waves[f"d{c}"], edge) for c in range(COLUMNS)] == inverse(checkerboard(LAST))
 
@@ -390,3 +391,21 @@ def test_write_pulse_is_current_and_loads_rwl_as_the_tops():
     load = next(line for line in top.splitlines() if line.startswith("xrwl_load "))
     assert load.replace(" vss", " 0") in text.splitlines()
     assert "\n".join(gen_tops.replica_row_loads(ground="0")) in text
+
+
+def test_wake_reads_word_15_then_its_inverse_and_runs_a_50_mhz_clock_through_the_second_ramp(wake):
+    waves = sources(wake)
+    rises = [time for (time, level), (_, before) in zip(waves["clk"][1:], waves["clk"]) if level and not before]
+    falls = [time for (time, level), (_, before) in zip(waves["clk"][1:], waves["clk"]) if not level and before]
+    second = rises[0]
+    assert level_at(waves["we"], second) == 0
+    assert sum(level_at(waves[f"a{b}"], second) << b for b in range(4)) == LAST - 1
+    assert checkerboard(LAST - 1) == inverse(checkerboard(LAST))
+    control = wake[wake.index(".control"):]
+    summed = " ".join(line for line in control.splitlines() if re.match(r"let bit_errors_\d+ = ", line))
+    for c in range(COLUMNS):
+        assert f"(q{c}_second {'lt' if checkerboard(LAST - 1)[c] else 'gt'} half)" in summed
+    ramp, read = rises[-2], rises[-1]
+    assert read - ramp == pytest.approx(20.0)
+    assert f"{{({ramp - EDGE_NS / 2 - 1:g}+{EDGE_NS / 2:g})*1e-9}} {{0*vdd}}" in wake
+    assert next(t for t in falls if t > ramp) - ramp == pytest.approx(10.0)
