@@ -32,7 +32,7 @@ xbl_res bl_src bl 0 rppd w=0.5u l=10u
 xblb_res blb_src blb 0 rppd w=0.5u l=10u
 
 * device under test
-xdut bl blb sae out outb vvdd vdd 0 sense_amp
+xdut bl blb sae preb out outb vvdd vdd 0 sense_amp
 
 * output latch inputs
 xload_out_n load_out out 0 0 sg13_lv_nmos w=0.30u l=0.13u
@@ -47,6 +47,7 @@ let istatic = 0
 let edge = 0
 let dip = 0
 let sag = 100
+let restore = 0
 
 * both 60 mV splits, then sae falls under bitline precharge
 foreach s 0.06 -0.06
@@ -59,16 +60,23 @@ foreach s 0.06 -0.06
   meas tran out_held find v(out) at=2.4n
   meas tran outb_held find v(outb) at=2.4n
   meas tran current find i(vsupply) at=2.4n
+  let near = 0.98 * supply
+  meas tran tsae_fall when v(sae)=$&half fall=1
   if $s > 0
     meas tran tfall when v(outb)=$&half fall=1
     meas tran high_min min v(out) from=1.1n to=2.4n
+    meas tran trestore when v(xdut.latchb)=$&near rise=1 from=2.5n
     let high = out_held
     let low = outb_held
   else
     meas tran tfall when v(out)=$&half fall=1
     meas tran high_min min v(outb) from=1.1n to=2.4n
+    meas tran trestore when v(xdut.latch)=$&near rise=1 from=2.5n
     let high = outb_held
     let low = out_held
+  end
+  if (trestore - tsae_fall) * 1e12 > restore
+    let restore = (trestore - tsae_fall) * 1e12
   end
   let delay = (tfall - tsae) * 1e12
   if delay > tres
@@ -140,5 +148,6 @@ echo sense.i_static_na = $&istatic
 echo sense.sae_edge_ps = $&edge
 echo sense.bl_dip_mv = $&dip
 echo sense.high_min_pct = $&sag
+echo sense.t_restore_ps = $&restore
 .endc
 .end

@@ -17,5 +17,5 @@ xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
 xprecharge bl blb pre_n vvdd vdd precharge
-xsense bl blb sae out outb vvdd vdd vss sense_amp
+xsense bl blb sae pre_n out outb vvdd vdd vss sense_amp
 .ends column

@@ -7,5 +7,5 @@ xload_bl bl vss vss vss sg13_lv_nmos w=4.65u l=0.13u ad=0.884p pd=10.4u as=0.884
 xload_blb blb vss vss vss sg13_lv_nmos w=4.65u l=0.13u ad=0.884p pd=10.4u as=0.884p ps=10.4u
 
 xprecharge bl blb pre_n vvdd vdd precharge
-xsense bl blb sae out outb vvdd vdd vss sense_amp
+xsense bl blb sae pre_n out outb vvdd vdd vss sense_amp
 .ends column_stub

@@ -1,12 +1,23 @@
 * murrep sense amplifier, cross-coupled latch with PMOS bitline isolation
-.subckt sense_amp bl blb sae out outb vvdd vdd vss
+.subckt sense_amp bl blb sae pre_n out outb vvdd vdd vss
 
 * bitline isolation
 * The latch nodes start at vvdd with the bitlines and follow the split through
 * 0.3 um PMOS until sae turns them off; a wider pass would add its junction to the
 * latch nodes and slow the decision.
-xpass_bl latch sae bl vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
-xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.102p ps=1.28u
+xpass_bl latch sae bl vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=0.102p ps=1.28u
+xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=0.102p ps=1.28u
+
+* latch node precharge
+* From sae falling until pre_n rises each latch node is pulled to vvdd, so the node left low
+* by a read is charged from the rail as well as back through the isolation from its bitline.
+* The sae device sits on the latch node, so the pre_n edge reaches only the middle node.
+* 0.3 um is the width of the isolation active they share; the pair brings the losing node
+* to 98% of vvdd 435 ps after sae falls (sense bench, ss_cold).
+xrestore_sae latch sae restore vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=39.75f ps=0.565u
+xrestore_pre restore pre_n vvdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=39.75f pd=0.565u as=0.102p ps=1.28u
+xrestoreb_sae latchb sae restoreb vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=39.75f ps=0.565u
+xrestoreb_pre restoreb pre_n vvdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=39.75f pd=0.565u as=0.102p ps=1.28u
 
 * latch
 * Junctions as drawn: the NMOS pair is two fingers each, and latch carries both outer

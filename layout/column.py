@@ -18,6 +18,7 @@ ROWS = 16
 # column tracks on Metal2
 BL, VSS_L, VDD_L, VDD_R, VSS_R, BLB = 0.435, 0.845, 1.285, 2.635, 3.075, 3.485
 SAE, BUFFER, OUT, OUTB, BUFFERB, PRE_N = -0.005, 0.845, 1.255, 2.665, 3.075, 3.96
+PRE_N_DROP = 1.255
 LATCH, LATCHB = BL, BLB
 
 layout = db.Layout()
@@ -73,9 +74,10 @@ def label(cell, name, text, x, y):
     cell.shapes(text_layer[name]).insert(db.DText(text, x, y))
 
 
-def strip(cell, x1, x2, top, parts):
+def strip(cell, x1, x2, top, parts, between=0.23):
     """A vertical active with contact rows ("c") and gates (their lengths) from the top down.
 
+    Two gates in a row are `between` apart on a diffusion without contact.
     Returns the centres of the parts and the bottom of the active. Gate poly is drawn by the caller.
     """
     count = max(1, int((x2 - x1 - 0.30) / 0.34 + 1e-9) + 1)
@@ -83,7 +85,7 @@ def strip(cell, x1, x2, top, parts):
     centers, y = [], top - 0.07
     for index, part in enumerate(parts):
         if index:
-            y -= 0.11
+            y -= between if "c" not in (part, parts[index - 1]) else 0.11
         size = 0.16 if part == "c" else part
         centers.append(y - size / 2)
         if part == "c":
@@ -206,11 +208,29 @@ def draw_precharge(top):
 def draw_sense_amp(top):
     cell = layout.create_cell("sense_amp")
 
-    # bitline isolation
+    # bitline isolation and latch node precharge, one active on each side
     # sae lands at both column edges, so that latch and latchb see the same coupling to it.
-    (bit, sae, node), bottom = strip(cell, 0.285, 0.585, top, ["c", 0.13, "c"])
-    strip(cell, 3.335, 3.635, top, ["c", 0.13, "c"])
+    # The two precharge gates are 0.265 um apart, so that the pre_n poly clears the sae pads.
+    parts = ["c", 0.13, "c", 0.13, 0.13, "c"]
+    (bit, sae, node, restore, restore_pre, rail), bottom = strip(cell, 0.285, 0.585, top, parts, 0.265)
+    strip(cell, 3.335, 3.635, top, parts, 0.265)
     box(cell, "poly", -0.155, sae - 0.065, PITCH + 0.155, sae + 0.065)
+
+    # The precharge sae gate stops short of the middle, where pre_n rises to Metal2.
+    for x1, x2 in ((-0.155, 0.765), (PITCH - 0.765, PITCH + 0.155)):
+        box(cell, "poly", x1, restore - 0.065, x2, restore + 0.065)
+    for x in (SAE, PITCH - SAE):
+        poly_pad(cell, x, restore)
+        box(cell, "metal1", x - 0.105, restore - 0.145, x + 0.105, sae)
+    pre_n = restore_pre + 0.135
+    for x1, x2, x in ((0.105, 1.405, PRE_N_DROP), (PITCH - 1.405, PITCH - 0.105, PITCH - PRE_N_DROP)):
+        box(cell, "poly", x1, restore_pre - 0.065, x2, restore_pre + 0.065)
+        poly_pad(cell, x, pre_n)
+        bar(cell, "metal1", x - 0.215, x + 0.215, pre_n)
+        via(cell, 1, x, pre_n)
+    bar(cell, "metal1", 0.29, 3.63, rail)
+    via(cell, 1, CENTER, rail)
+
     for x in (SAE, PITCH - SAE):
         poly_pad(cell, x, sae)
         tall_pad(cell, x, sae)
@@ -372,7 +392,7 @@ def draw_sense_amp(top):
     # wells
     box(cell, "nwell", -0.2, pmos_bottom - 0.31, 4.12, top + 0.31)
     box(cell, "psd", -0.2, pmos_bottom - 0.30, 4.12, top + 0.30)
-    return cell, {"bit": bit, "sae": sae, "vvdd": vvdd_top, "out": out_bottom, "tie": tie}
+    return cell, {"bit": bit, "sae": sae, "pre_n": pre_n, "vvdd": vvdd_top, "out": out_bottom, "tie": tie}
 
 
 # column
@@ -446,6 +466,15 @@ def draw_column():
         box(column, "metal2", x - 0.1, places["bit"] - 0.145, x + 0.1, 0)
         box(column, "metal2", x - 0.1, top, x + 0.1, top + 0.145)
     box(column, "metal2", CENTER - 0.1, places["vvdd"] - 0.145, CENTER + 0.1, vvdd + 0.145)
+
+    # pre_n from the precharge edges into the sense amplifier, across the gap between them
+    jog = precharge_bottom - 0.28
+    for edge, drop in ((PITCH - PRE_N, PRE_N_DROP), (PRE_N, PITCH - PRE_N_DROP)):
+        box(column, "metal2", edge - 0.1, jog - 0.145, edge + 0.1, pre_n[1])
+        bar(column, "metal1", min(edge, drop) - 0.145, max(edge, drop) + 0.145, jog)
+        via(column, 1, edge, jog)
+        via(column, 1, drop, jog)
+        box(column, "metal2", drop - 0.1, places["pre_n"] - 0.145, drop + 0.1, jog + 0.145)
 
     # vss of the periphery onto the same Metal4 spine
     via(column, 2, CENTER, places["tie"])

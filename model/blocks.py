@@ -361,7 +361,7 @@ def offset_deck(header, netlist, supply, c_bitline, count, span, steps):
             lines += [f"v{side}{index} {side}_src{index} 0 {{vdd}}",
                       f"x{side}_res{index} {side}_src{index} {side}{index} Rparasitic r=2k",
                       f"x{side}_cap{index} {side}{index} 0 cparasitic c={{{c_bitline:.4g}/cap_cpara}}"]
-        lines.append(f"xsense{index} bl{index} blb{index} sae out{index} outb{index} vdd vdd 0 sense_amp")
+        lines.append(f"xsense{index} bl{index} blb{index} sae vdd out{index} outb{index} vdd vdd 0 sense_amp")
     lines += [".control", "set num_threads=1", f"alterparam vdd = {supply}", "reset", "set unresolved = 0"]
     # the intervals live in variables, because each analysis makes a new plot of vectors
     for index in range(count):
@@ -402,7 +402,7 @@ def noise_deck(header, netlist, corner_vdd):
               "vin bl 0 dc {vdd} ac 1",
               "vref blb 0 {vdd}",
               "vsae sae 0 {vdd/2}",
-              "xsense bl blb sae out outb vdd vdd 0 sense_amp",
+              "xsense bl blb sae vdd out outb vdd vdd 0 sense_amp",
               ".control", "set num_threads=1", "set wr_singlescale"]
     for supply in supplies(corner_vdd):
         key = f"{supply:.3f}"
