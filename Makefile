@@ -82,9 +82,12 @@ FIGURES = sh -c 'runs=$$1; shift; echo "figures from each run.log in $$runs/spec
 .PHONY: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep sleep_state
 sweeps: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep
 
+# clock_offset counts from READY at tt, so the corners where READY comes later or sooner get a wider sweep
 ready_sweep: netlists layout
 	-$(RECORD) doc/sweeps/ready_race_tt.txt $(SWEEP) ready_race --corner tt -j 4 --out build/sweeps/ready_race \
 		--at clock_offset=-1,-0.5,-0.2,0,0.1,0.2,0.3,0.5,1
+	-$(RECORD) doc/sweeps/ready_race_ss_cold_ff_hot.txt $(SWEEP) ready_race --corner ss_cold,ff_hot -j 4 \
+		--out build/sweeps/ready_race_corners --at clock_offset=-1,-0.5,-0.2,0,0.3,0.6,0.9,1.2,1.5,2
 
 vvdd_sweep: netlists layout
 	-$(RECORD) doc/sweeps/vvdd_force_ff_hot.txt $(SWEEP) vvdd_force --corner ff_hot -j 4 --out build/sweeps/vvdd_force \

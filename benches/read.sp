@@ -79,12 +79,12 @@ xrwl_load 0 rwl 0 0 sg13_lv_nmos w=2.51u l=0.13u
 xrwl_wire rwl 0 cparasitic c={22.4e-15/cap_cpara}
 
 * the other 15 columns on the control outputs, as summed gates
-* precharge gates 1.3 um each, write pull-downs 2.4 um each, data latch clocks, sense enable of the
-* amplifier as drawn (tail 1.5 um, two isolation gates of 0.3 um), two output latch gates on sae_n
-xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=19.5u l=0.13u
+* precharge gates 1.3 um and the latch restore 0.6 um each, write pull-downs 2.4 um each, data latch clocks,
+* sense enable of the amplifier as drawn (tail 1.5 um, four PMOS gates of 0.3 um), two output latch gates on sae_n
+xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=28.5u l=0.13u
 xwr_load 0 wr_en 0 0 sg13_lv_nmos w=36.0u l=0.13u
 xsae_load_n 0 sae 0 0 sg13_lv_nmos w=22.5u l=0.13u
-xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.0u l=0.13u
+xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=18.0u l=0.13u
 xhold_load_n 0 hold 0 0 sg13_lv_nmos w=2.25u l=0.13u
 xhold_load_hp vvdd hold vvdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xhold_load_nn 0 hold_n 0 0 sg13_lv_nmos w=3.0u l=0.13u

@@ -172,7 +172,7 @@ xpb_nw pb_s wr_en vss vss sg13_lv_nmos w=0.90u l=0.13u
 xpb_pa pre_b act vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xpb_pr pb_p release_n vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xpb_pw pre_b wr_en pb_p vdd sg13_lv_pmos w=1.80u l=0.13u
-* drives 21 um of precharge gates
-xpre_p pre_n pre_b vvdd vdd sg13_lv_pmos w=3.60u l=0.13u
+* drives about 30 um of precharge and latch restore gates; its rise ends precharge ahead of the word line
+xpre_p pre_n pre_b vvdd vdd sg13_lv_pmos w=5.40u l=0.13u
 xpre_n pre_n pre_b vss vss sg13_lv_nmos w=2.40u l=0.13u
 .ends control

@@ -51,10 +51,10 @@ xwrite d15 hold hold_n wr_en bl blb vvdd vdd 0 write_driver
 """
 
 TAIL = """* the other 15 columns on the control outputs, as summed gates
-xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=19.5u l=0.13u
+xpre_load vvdd pre_n vvdd vdd sg13_lv_pmos w=28.5u l=0.13u
 xwr_load 0 wr_en 0 0 sg13_lv_nmos w=36.0u l=0.13u
 xsae_load_n 0 sae 0 0 sg13_lv_nmos w=22.5u l=0.13u
-xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=9.0u l=0.13u
+xsae_load_p vvdd sae vvdd vdd sg13_lv_pmos w=18.0u l=0.13u
 xhold_load_n 0 hold 0 0 sg13_lv_nmos w=2.25u l=0.13u
 xhold_load_hp vvdd hold vvdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xhold_load_nn 0 hold_n 0 0 sg13_lv_nmos w=3.0u l=0.13u
