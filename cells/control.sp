@@ -111,7 +111,7 @@ xsaen_n sae_n sae vss vss sg13_lv_nmos w=1.80u l=0.13u
 * word line reset, one gate after finish
 * It pulls the five high predecode outputs of the decoder up against their NAND3
 * stacks, so the word line does not wait for wl_en to discharge its 39 um of NAND3
-* gates. It drives five 3 um pull-ups, 15 um, and falls in about 30 ps at tt.
+* gates. It drives the five NAND feet (3 um) and pull-ups (1.5 um), 22.5 um of gate.
 xwlr_p wl_reset_n finish vvdd vdd sg13_lv_pmos w=2.40u l=0.13u
 xwlr_n wl_reset_n finish vss vss sg13_lv_nmos w=3.20u l=0.13u
 
@@ -148,10 +148,10 @@ xwrb_n wr_en wr_g vss vss sg13_lv_nmos w=3.60u l=0.13u
 
 * done reset while precharge is on
 * The detector's long NMOS alone took done down 0.9 to 1.0 ns after the replica
-* bitline was restored. This one wins over the detector's 4 um PMOS while the
-* replica bitline is still low (done below about 0.3 of the supply at ss_cold), so
-* done falls within a gate of precharge and stays low through a wake's ramp. Its
-* drain adds about 1 fF to done, which the read timing carries.
+* bitline was restored. This one is ratioed against the detector's 4 um PMOS, so done
+* falls within a gate of precharge even while the replica bitline is still low. In a
+* wake at ss_cold done peaks near half supply for about 0.2 ns as the rail ramps, with
+* act held clear. Its drain adds about 1 fF to done, which the read timing carries.
 xdrst_p pre_on pre_n vvdd vdd sg13_lv_pmos w=0.90u l=0.13u
 xdrst_n pre_on pre_n vss vss sg13_lv_nmos w=0.60u l=0.13u
 xdone_rst done pre_on vss vss sg13_lv_nmos w=3.00u l=0.13u

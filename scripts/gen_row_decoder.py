@@ -14,10 +14,11 @@ NAND2_N, NAND2_P = 1.5, 1.5
 NAND3_N, NAND3_P = 3.0, 4.8
 NOR_N, NOR_P_LOW, NOR_P_HIGH = 2.0, 8.0, 5.5
 CLAMP_N = 0.3
-# The reset pull-up lifts a selected hi_n against its three-high 3 um NAND3 stack while
-# wl_en is still high. At 1.5 um it barely moved before wl_en fell; 3 um brings the word
-# line down about 15 ps sooner, and 5 um only 6 ps more (doc/design_notes.md).
-RESET_P = 3.0
+# Once finish is set, wl_reset_n opens the foot of each high predecode NAND and a pull-up
+# raises its output without a fight, so the word line need not wait for wl_en. Stronger
+# reset paths took the word line down 15 to 30 ps sooner but pushed the header's drop in an
+# access at ff_hot past 3%, so the pull-up stays small (doc/design_notes.md).
+RESET_P = 1.5
 
 # contacted and uncontacted diffusion lengths in um
 CONTACTED = 0.34
@@ -60,15 +61,17 @@ def nand2(name, out, in_a, in_b):
 
 
 def nand3(name, out, in_high, in_low, enable):
-    top, bottom = f"{name}_s1", f"{name}_s2"
+    """The NAND3 with a foot on wl_reset_n, which cuts the stack and lets the reset pull-up raise out unopposed."""
+    top, bottom, foot = f"{name}_s1", f"{name}_s2", f"{name}_s3"
     return [
         device(f"{name}_pe", "pmos", out, enable, "vvdd", "vdd", NAND3_P),
         device(f"{name}_ph", "pmos", out, in_high, "vvdd", "vdd", NAND3_P),
         device(f"{name}_pl", "pmos", out, in_low, "vvdd", "vdd", NAND3_P),
+        device(f"{name}_pr", "pmos", out, "wl_reset_n", "vvdd", "vdd", RESET_P),
         device(f"{name}_ne", "nmos", out, enable, top, "vss", NAND3_N, True, False),
         device(f"{name}_nh", "nmos", top, in_high, bottom, "vss", NAND3_N, False, False),
-        device(f"{name}_nl", "nmos", bottom, in_low, "vss", "vss", NAND3_N, False, True),
-        device(f"{name}_r", "pmos", out, "wl_reset_n", "vvdd", "vdd", RESET_P),
+        device(f"{name}_nl", "nmos", bottom, in_low, foot, "vss", NAND3_N, False, False),
+        device(f"{name}_nr", "nmos", foot, "wl_reset_n", "vss", "vss", NAND3_N, False, True),
     ]
 
 
@@ -105,8 +108,8 @@ def build():
 
     lines += ["", "* predecode of a3 a2 gated by wl_en, active low",
               "* wl_en sits next to the output so that its stack below is already discharged.",
-              "* wl_reset_n pulls the output up once the access has finished, so the word line",
-              "* falls without waiting for wl_en."]
+              "* wl_reset_n opens the foot and pulls the output up once the access has finished,",
+              "* so the word line falls without waiting for wl_en."]
     for group in range(4):
         lines += nand3(f"hi{group}", f"hi{group}_n", bit(group << 2, 3), bit(group << 2, 2), "wl_en")
 
