@@ -111,6 +111,53 @@ sleep_state: netlists
 	-$(SIGNOFF) sim signoff/murrep.toml sleep_state --corner tt,ff_hot -j 3 --out build/sweeps/sleep_state \
 		> doc/sweeps/sleep_state.txt 2>&1
 
+# back-to-back accesses: the period down to the first failure at each corner on nominal devices, then
+# mismatch around that failure at the slow corners, the CLK high time and the input change times
+# Both rows of the cycle bench take the swept period, so signoff exits non-zero where either fails.
+.PHONY: cycle_sweep cycle_periods clock_width_sweep window_sweep
+CYCLE_PERIOD := 5
+CYCLE_PERIODS := 5 4.5 4 3.8 3.6 3.4 3.2 3 2.8 2.6 2.4 2.2 2
+CYCLE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+CYCLE_SAMPLE_CORNERS := ss_cold sf_cold
+CLOCK_HIGHS := 0.3,0.5,1,1.5,2.5,3.5,4,4.5,4.7
+CLOCK_CORNERS := ss_cold,ff_hot
+INPUT_GROUPS := input_change ce_change we_change address_change data_change
+INPUT_CHANGES := 0.2,0.5,0.8,1.1,4,4.3,4.6,4.8
+WINDOW_CORNERS := ss_cold
+SWEEP_CORES := 2
+
+cycle_periods: netlists layout
+	mkdir -p doc/sweeps
+	-@for corner in $(CYCLE_CORNERS); do \
+		record=doc/sweeps/cycle_periods_$$corner.txt; folder=build/sweeps/cycle/$$corner; \
+		rm -rf $$record $$folder; mkdir -p $$folder; passed=; \
+		for period in $(CYCLE_PERIODS); do \
+			if $(RECORD) $$folder/$$period.txt $(SWEEP) cycle --corner $$corner --at period=$$period --out $$folder/$$period; \
+			then failed=; passed=$$period; else failed=$$period; fi; \
+			cat $$folder/$$period.txt >> $$record; \
+			[ -z "$$failed" ] || break; done; \
+		echo "$${passed}$${passed:+$${failed:+,}}$$failed" > $$folder/around; \
+		echo "== $$corner: last passed $${passed:-none}, first failed $${failed:-none}"; done
+
+cycle_sweep: cycle_periods
+	-@for corner in $(CYCLE_SAMPLE_CORNERS); do \
+		$(RECORD) doc/sweeps/cycle_samples_$$corner.txt $(SWEEP) cycle --corner $$corner --samples 10 -j $(SWEEP_CORES) \
+			--at period=$$(cat build/sweeps/cycle/$$corner/around) --out build/sweeps/cycle/$$corner/samples; \
+		tail -n 3 doc/sweeps/cycle_samples_$$corner.txt; done
+
+clock_width_sweep: netlists layout
+	-$(RECORD) doc/sweeps/cycle_clock_high.txt $(SWEEP) cycle --corner $(CLOCK_CORNERS) -j $(SWEEP_CORES) --out build/sweeps/cycle_clock_high \
+		--at period=$(CYCLE_PERIOD) --at clock_high=$(CLOCK_HIGHS)
+	tail -n 3 doc/sweeps/cycle_clock_high.txt
+
+# Each group takes the next edge's value its change time after an edge: a hold of that time and a
+# setup of the period less that time.
+window_sweep: netlists layout
+	-@for group in $(INPUT_GROUPS); do \
+		$(RECORD) doc/sweeps/cycle_$$group.txt $(SWEEP) cycle --corner $(WINDOW_CORNERS) -j $(SWEEP_CORES) --out build/sweeps/cycle_$$group \
+			--at period=$(CYCLE_PERIOD) --at $$group=$(INPUT_CHANGES); \
+		tail -n 3 doc/sweeps/cycle_$$group.txt; done
+
 # the datasheet's records, outside CI: decks typed out by scripts/gen_datasheet_decks.py
 DATASHEET = $(SIGNOFF) sim datasheet/murrep_datasheet.toml
 datasheet_decks: netlists

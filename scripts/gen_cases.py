@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Types out the sleep and wake corner-case benches of murrep_critical."""
+"""Types out the corner-case benches of murrep_critical: sleep and wake, and back-to-back accesses."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -200,8 +201,202 @@ def ready_race_bench():
     return "\n".join(lines) + "\n"
 
 
+# .control functions of the cycle bench. Every probe becomes a 0/1 level against half the supply,
+# with the points where it rises and falls on the time grid step_time, so that counts and levels at
+# any time are vector sums, and no measure can fail or print. A function's argument must not be
+# called time, which then also stands for the time vector inside the functions that it calls.
+SCAN_FUNCTIONS = [
+    "let points = length(time)", "let step_time = time[1,points-1]", "let last_time = time[points-2]",
+    "define count(events, start, stop) mean(events * (step_time ge start) * (step_time lt stop)) * (points - 1)",
+    "define first_after(events, start) vecmin(step_time * events * (step_time ge start) + 1 - events * (step_time ge start))",
+    "define level_at(on, up, down, moment) on[0] + count(up, 0, moment) - count(down, 0, moment) gt 0.5"]
+
+
+def crossings(name, signal):
+    """name_on, name_up and name_down. The level has a name of its own, because a plain node name
+    such as q0 is also the node's vector in ngspice."""
+    return [f"let {name}_on = {signal} gt half",
+            f"let {name}_up = {name}_on[1,points-1] * (1 - {name}_on[0,points-2])",
+            f"let {name}_down = {name}_on[0,points-2] * (1 - {name}_on[1,points-1])"]
+
+
+def level(name, time):
+    return f"level_at({name}_on, {name}_up, {name}_down, {time})"
+
+
+def scan_probes(probes):
+    """The functions and the crossings of clk, act, wl<row>, q<column> and the cells s<row>_<column>
+    from probes (name to signal), with the rises of every word line in wl_up and the changes of Q in q_moves."""
+    lines = list(SCAN_FUNCTIONS)
+    for name, signal in probes.items():
+        lines += crossings(name, signal)
+    lines += sums("wl_up", [f"{name}_up" for name in probes if re.fullmatch(r"wl\d+", name)])
+    lines += sums("q_moves", [f"{name}_{side}" for name in probes if re.fullmatch(r"q\d+", name) for side in ("up", "down")])
+    # A missing probe leaves this undefined, and with it every figure.
+    return lines + sums("probed", [f"mean({name}_on)" for name in probes])
+
+
+def cell_name(row, column):
+    return f"s{row}_{column}"
+
+
+KINDS = {"read": 0, "write": 1, "idle": 2}
+
+
+def edge_scan(ops, memory, first_ns, bound_ns, settle_ns):
+    """The edges in order against an expected memory of the real cells, which only the accesses that
+    started update. ops holds (kind, row, data) for each edge, kind read, write or idle (CE low), and
+    memory the start level of each real cell by (row, column). Edge k is the first CLK rise after
+    first_ns + k * period less 0.2 ns. Leaves partial_accesses, ignored_edges and act_delay_ns, the
+    longest time from an edge to the first act rise before the next edge, on the time grid."""
+    rows = sorted({row for _, row, _ in ops})
+    lines = ["* the operations and the start state",
+             "compose op_kind values " + " ".join(str(KINDS[kind]) for kind, _, _ in ops),
+             "compose op_row values " + " ".join(str(row) for _, row, _ in ops),
+             "compose op_data values " + " ".join(str(bit) for _, _, data in ops for bit in data),
+             f"let memory = vector({ROWS * COLUMNS}) * 0"]
+    lines += [f"let memory[{row * COLUMNS + column}] = 1" for (row, column), bit in sorted(memory.items()) if bit]
+    lines += ["", "* the edges as they reach the macro",
+              f"let edge_count = {len(ops)}", f"let bound = {bound_ns:g}e-9", f"let settle = {settle_ns:g}e-9",
+              "let edges = vector(edge_count)", "let k = 0", "while k lt edge_count",
+              f"  let edges[k] = first_after(clk_up, ({first_ns:g} + k * period - 0.2) * 1e-9)", "  let k = k + 1", "end", ""]
+
+    lines += ["* act rising before the first edge, word lines or Q before the first access",
+              "let first_start = first_after(act_up, 0)",
+              "let partial = count(act_up, 0, edges[0]) + (count(wl_up, 0, first_start) + count(q_moves, 0, first_start) gt 0.5)",
+              "let ignored = 0", "let act_delay = 0", "",
+              "* An edge with CE high gives a whole access on its own inputs, act rising within the bound, or none.",
+              "* The access runs from its act rise to the next. Any other act rise is a partial access.",
+              "let k = 0", "while k lt edge_count",
+              "  let edge = edges[k]", "  let next_edge = last_time", "  if k lt edge_count - 1", "    let next_edge = edges[k + 1]", "  end",
+              "  let row = op_row[k]", "  let kind = op_kind[k]",
+              "  let own_pulses = 0", "  let other_pulses = 0", "  let q_errors = 0", "  let cell_errors = 0", "  let moves = 0",
+              "  let prompt = count(act_up, edge, edge + bound)",
+              "  let late = count(act_up, edge + bound, next_edge)",
+              "  let start = first_after(act_up, edge)",
+              "  if start lt next_edge", "    if start - edge gt act_delay", "      let act_delay = start - edge", "    end", "  end",
+              "  if prompt gt 0.5", "    if kind eq 2", "      let partial = partial + 1", "    else"]
+    own = " + ".join(f"(row eq {row}) * count(wl{row}_up, start, finish)" for row in rows)
+    body = ["let finish = first_after(act_up, start + 1e-12)",
+            "if finish gt last_time", "  let finish = last_time", "end", "let fall = first_after(act_down, start)",
+            "", "* one pulse of its own word line, none of another, one act rise",
+            f"let own_pulses = {own}", "let other_pulses = count(wl_up, start, finish) - own_pulses",
+            "let faults = (abs(own_pulses - 1) gt 0.5) + (other_pulses gt 0.5) + (prompt gt 1.5)",
+            "", "* a write's data into the memory, a read's out on Q, which moves only during a read",
+            "let quiet = fall + settle", "if kind eq 1"]
+    body += [f"  let memory[row * {COLUMNS} + {column}] = op_data[k * {COLUMNS} + {column}]" for column in range(COLUMNS)]
+    body += ["  let quiet = start", "else"]
+    terms = []
+    for column in range(COLUMNS):
+        real = [f"(row eq {row})" for row in rows if (row, column) in memory]
+        if real:
+            real = real[0] if len(real) == 1 else f"({' + '.join(real)})"
+            terms.append(f"{real} * ({level(f'q{column}', 'finish')} ne memory[row * {COLUMNS} + {column}])")
+    body += ["  " + line for line in sums("q_errors", terms, size=8)] + ["end"]
+    body += ["", "* every real cell against the memory"]
+    body += sums("cell_errors", [f"({level(cell_name(row, column), 'finish')} ne memory[{row * COLUMNS + column}])"
+                                 for row, column in sorted(memory)], size=8)
+    body += ["let moves = count(q_moves, quiet, finish)",
+             "let partial = partial + (faults + q_errors + cell_errors + moves gt 0.5)"]
+    lines += [("      " + line).rstrip() for line in body]
+    lines += ["    end", "  else", "    if kind ne 2", "      let ignored = ignored + 1", "    end", "  end",
+              "  let partial = partial + late",
+              "  echo edge $&k: act $&prompt on time and $&late late / word line pulses $&own_pulses own and $&other_pulses other"
+              " / $&q_errors Q and $&cell_errors cell errors / Q moved $&moves times outside a read",
+              "  let k = k + 1", "end",
+              "let partial_accesses = partial + 0 * probed", "let ignored_edges = ignored + 0 * probed",
+              "let act_delay_ns = act_delay * 1e9 + 0 * probed"]
+    return lines
+
+
+# The cycle bench's sequence: read-read, read-write, write-read and write-write with opposite data in
+# column 15, each pair both ways round, every write read back, then an edge with CE low that would
+# write word 15 and a read that must differ from the one before. Edge k carries the checkerboard of
+# word 15 on D when k is even and its inverse when k is odd, and those are the data written, so most
+# input groups change between edges.
+CYCLE_OPS = [("read", 15), ("read", 14), ("write", 14), ("write", 15), ("read", 14), ("read", 15), ("read", 14),
+             ("write", 14), ("write", 15), ("read", 14), ("read", 15), ("idle", 15), ("read", 14)]
+# the minimum period until the cycle sweeps set it
+MIN_PERIOD_NS = 5.0
+FIRST_EDGE_NS = 2.0
+TAIL_NS = 5.0
+INPUT_CHANGE_NS = 1.5
+# CLK to act is 0.80 ns at ss_cold on nominal devices, and up to 0.92 ns where the edge comes just
+# after the access before it (this bench at 3.0 ns), so a start more than 1 ns after its edge is late.
+ACT_BOUND_NS = 1.0
+# Q of a read settles before act falls (ss_cold and ff_hot), and sae falls after act.
+READ_SETTLE_NS = 0.3
+
+
+def cycle_operations():
+    """(kind, row, data on D) for each edge."""
+    pattern = checkerboard(WORD)
+    return [(kind, row, inverse(pattern) if k % 2 else pattern) for k, (kind, row) in enumerate(CYCLE_OPS)]
+
+
+def cycle_bench():
+    """Back-to-back accesses of murrep_critical, an edge every period ns."""
+    ops = cycle_operations()
+    last = len(ops) - 1
+    lines = common("back-to-back accesses of murrep_critical", TOP, Waves(["sleep"]))
+    lines[1] = "* generated by scripts/gen_cases.py"
+    changes = {"ce": "ce_change", "we": "we_change", "a": "address_change", "d": "data_change"}
+    lines += ["* CLK every period ns, and each input group taking the next edge's value its change time after an edge",
+              f".param period={MIN_PERIOD_NS:g} clock_high={{period/2}} input_change={INPUT_CHANGE_NS:g}",
+              ".param " + " ".join(f"{name}={{input_change}}" for name in changes.values()),
+              ".csparam period={period}"]
+    clock = []
+    for k in range(len(ops)):
+        clock += [(f"{FIRST_EDGE_NS:g}+{k}*period", 1), (f"{FIRST_EDGE_NS:g}+{k}*period+clock_high", 0)]
+    lines += timed_source("clk", clock)
+
+    def levels(k):
+        kind, row, data = ops[k]
+        values = {"ce": int(kind != "idle"), "we": int(kind != "read")}
+        values.update({f"a{b}": (row >> b) & 1 for b in range(4)})
+        return values | {f"d{c}": data[c] for c in range(COLUMNS)}
+
+    for name in levels(0):
+        change = changes[name.rstrip("0123456789")]
+        edges = [(f"{FIRST_EDGE_NS:g}+{k - 1}*period+{change}", levels(k)[name]) for k in range(1, len(ops))
+                 if levels(k)[name] != levels(k - 1)[name]]
+        lines += [timed_pwl(name, edges, start_high=bool(levels(0)[name])), f"xdrv_{name} {name} {name}_src vdd_io 0 sg13g2_buf_1"]
+    lines += [""]
+
+    stored = {row: checkerboard(row) for row in range(ROWS)}
+    lines += ["* every real cell holds its checkerboard, the output latches the inverse of word 15"]
+    lines += awake_state(TOP, stored, outputs=inverse(stored[WORD])) + [""]
+    cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS) if real_cell(TOP, row, column)]
+    probes = {"clk": "v(clk)", "act": "v(xdut.act)"} | {f"wl{row}": f"v(xdut.wl{row})" for row in range(ROWS)}
+    probes |= {f"q{column}": f"v(q{column})" for column in range(COLUMNS)}
+    probes |= {cell_name(*cell): f"v({storage_node(TOP, *cell)})" for cell in cells}
+    lines += [".save v(vdd) " + " ".join(signal for name, signal in probes.items() if not name.startswith("s")),
+              ".save " + " ".join(signal for name, signal in probes.items() if name.startswith("s")),
+              f".tran 0.5n {{({FIRST_EDGE_NS:g}+{last}*period+{TAIL_NS:g})*1e-9}} 0 0.1n", ""]
+    lines += control_start() + ["", "* levels and crossings on one time grid"] + scan_probes(probes) + [""]
+    lines += edge_scan(ops, {cell: stored[cell[0]][cell[1]] for cell in cells}, FIRST_EDGE_NS, ACT_BOUND_NS, READ_SETTLE_NS)
+
+    lines += ["", "* every edge taken: each read's Q at the next edge, and every real cell at the end"]
+    memory = {row: list(bits) for row, bits in stored.items()}
+    reads = []
+    for k, (kind, row, data) in enumerate(ops):
+        if kind == "write":
+            memory[row] = list(data)
+        elif kind == "read":
+            lines.append(f"let sample = {'last_time' if k == last else f'edges[{k + 1}]'}")
+            lines += sums(f"read{k}_wrong", [f"({level(f'q{c}', 'sample')} ne {memory[row][c]})"
+                                            for c in range(COLUMNS) if real_cell(TOP, row, c)], size=8)
+            reads.append(f"read{k}_wrong")
+    lines += sums("cells_wrong", [f"({level(cell_name(*cell), 'last_time')} ne {memory[cell[0]][cell[1]]})" for cell in cells], size=8)
+    checked = sum(real_cell(TOP, row, c) for kind, row, _ in ops if kind == "read" for c in range(COLUMNS)) + len(cells)
+    lines += sums("bit_errors", reads + ["cells_wrong"]) + [f"let bits_checked = {checked}"]
+    lines += ["print bit_errors partial_accesses ignored_edges act_delay_ns bits_checked", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def write_all(folder):
-    for name, text in (("sleep_race", sleep_race_bench()), ("sleep_short", sleep_short_bench()), ("ready_race", ready_race_bench())):
+    for name, text in (("sleep_race", sleep_race_bench()), ("sleep_short", sleep_short_bench()), ("ready_race", ready_race_bench()),
+                       ("cycle", cycle_bench())):
         Path(folder, f"{name}.sp").write_text(text)
 
 
