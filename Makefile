@@ -120,7 +120,9 @@ sleep_state: netlists
 # Both rows of the cycle bench take the swept period, so signoff exits non-zero where either fails.
 .PHONY: cycle_sweep cycle_periods clock_width_sweep window_sweep
 CYCLE_PERIOD := 5
-CYCLE_PERIODS := 5 4.5 4 3.8 3.6 3.4 3.2 3 2.8 2.6 2.4 2.2 2
+CYCLE_PERIODS := 5 4.5 4.2 4 3.8 3.6 3.4 3.2 3 2.6 2.2
+# the last passing and first failing periods of the nominal sweep at the slow corners
+CYCLE_SAMPLE_PERIODS := 4,3.8
 CYCLE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 CYCLE_SAMPLE_CORNERS := ss_cold sf_cold
 CLOCK_HIGHS := 0.3,0.5,1,1.5,2.5,3.5,4,4.5,4.7
@@ -128,26 +130,26 @@ CLOCK_CORNERS := ss_cold,ff_hot
 INPUT_GROUPS := input_change ce_change we_change address_change data_change
 INPUT_CHANGES := 0.2,0.5,0.8,1.1,4,4.3,4.6,4.8
 WINDOW_CORNERS := ss_cold
-SWEEP_CORES := 2
+SWEEP_CORES := 6
 
+# every period at one corner in one call, so the runs share the cores; the first failure is read
+# from the record, and the mismatch runs take the periods around it (CYCLE_SAMPLE_PERIODS)
 cycle_periods: netlists layout
 	mkdir -p doc/sweeps
 	-@for corner in $(CYCLE_CORNERS); do \
-		record=doc/sweeps/cycle_periods_$$corner.txt; folder=build/sweeps/cycle/$$corner; \
-		rm -rf $$record $$folder; mkdir -p $$folder; passed=; \
-		for period in $(CYCLE_PERIODS); do \
-			if $(RECORD) $$folder/$$period.txt $(SWEEP) cycle --corner $$corner --at period=$$period --out $$folder/$$period; \
-			then failed=; passed=$$period; else failed=$$period; fi; \
-			cat $$folder/$$period.txt >> $$record; \
-			[ -z "$$failed" ] || break; done; \
-		echo "$${passed}$${passed:+$${failed:+,}}$$failed" > $$folder/around; \
-		echo "== $$corner: last passed $${passed:-none}, first failed $${failed:-none}"; done
+		$(RECORD) doc/sweeps/cycle_periods_$$corner.txt $(SWEEP) cycle --corner $$corner -j $(SWEEP_CORES) \
+			--at period=$(shell echo $(CYCLE_PERIODS) | tr ' ' ',') --out build/sweeps/cycle/$$corner; \
+		$(FIGURES) build/sweeps/cycle/$$corner bit_errors partial_accesses ignored_edges act_delay_ns \
+			>> doc/sweeps/cycle_periods_$$corner.txt; \
+		grep "^row" doc/sweeps/cycle_periods_$$corner.txt; done
 
-cycle_sweep: cycle_periods
+cycle_sweep: netlists layout
 	-@for corner in $(CYCLE_SAMPLE_CORNERS); do \
 		$(RECORD) doc/sweeps/cycle_samples_$$corner.txt $(SWEEP) cycle --corner $$corner --samples 10 -j $(SWEEP_CORES) \
-			--at period=$$(cat build/sweeps/cycle/$$corner/around) --out build/sweeps/cycle/$$corner/samples; \
-		tail -n 3 doc/sweeps/cycle_samples_$$corner.txt; done
+			--at period=$(CYCLE_SAMPLE_PERIODS) --out build/sweeps/cycle_samples/$$corner; \
+		$(FIGURES) build/sweeps/cycle_samples/$$corner bit_errors partial_accesses ignored_edges act_delay_ns \
+			>> doc/sweeps/cycle_samples_$$corner.txt; \
+		grep "^row" doc/sweeps/cycle_samples_$$corner.txt; done
 
 clock_width_sweep: netlists layout
 	-$(RECORD) doc/sweeps/cycle_clock_high.txt $(SWEEP) cycle --corner $(CLOCK_CORNERS) -j $(SWEEP_CORES) --out build/sweeps/cycle_clock_high \
