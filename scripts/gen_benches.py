@@ -421,11 +421,13 @@ def sleep_state_bench():
 
 
 def powerup_bench():
-    """vdd ramps in 1 us with the latches leaning to their worst states, then word 15 is written and read."""
+    """vdd ramps in 1 us with the latches leaning to their worst states and CLK high, then word 15 is written and read."""
+    from benchgen import SENSE_START_V, column_node, ic_lines
     top, word = "murrep_critical", ROWS - 1
     bits = checkerboard(word)
     start = 1200.0
-    waves = Waves(INPUTS)
+    waves = Waves(INPUTS, high=("clk",))
+    waves.set("clk", start - 100, 0)
     waves.set("ce", start - 5, 1)
     waves.set("we", start - 5, 1)
     for b in range(4):
@@ -440,12 +442,26 @@ def powerup_bench():
     ramp = ["* supply ramps from 0 in 1 us", "vsupply vdd_src 0 pwl(0 0 1u {vdd})", "xsupply_r vdd_src vdd Rparasitic r=2",
             "vio vdd_io 0 {vdd}"]
     lines = common("power-up of murrep_critical, then a write and a read", top, waves, supply_lines=ramp)
-    lines += ["* latches lean towards their worst states: an access pending, READY and a sleep grant set,",
-              "* the output latches at 1 (200 mV of head start on the unpowered nodes)",
+    # A .ic sets one state a run, so the one run takes the harmful lean of each latch. The grant leans
+    # clear and READY's latch set, because a grant set with SLEEP low only starts the ordinary wake.
+    lines += ["* latches lean towards their worst states: an access pending and armed and enabled with CLK high,",
+              "* READY's latch set without the sleep grant, the output latches at 1 (200 mV of head start on the",
+              "* unpowered nodes)",
               ".ic v(xdut.xsleep.act_q)=0.2 v(xdut.xsleep.act_qn)=0 v(xdut.xsleep.ready_q)=0.2 v(xdut.xsleep.ready_qn)=0",
-              ".ic v(xdut.xsleep.grant)=0.2 v(xdut.xsleep.grant_n)=0 v(xdut.xsleep.armed)=0.2 v(xdut.xsleep.armed_n)=0",
+              ".ic v(xdut.xsleep.grant)=0 v(xdut.xsleep.grant_n)=0.2 v(xdut.xsleep.armed)=0.2 v(xdut.xsleep.armed_n)=0",
+              ".ic v(xdut.xsleep.en)=0.2 v(xdut.xsleep.en_n)=0",
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(0, COLUMNS, 2)),
               ".ic " + " ".join(f"v(xdut.xout{c}.data)=0.2 v(xdut.xout{c}.data_n)=0" for c in range(1, COLUMNS, 2)), ""]
+    # Nominal devices leave every cell and sense amplifier exactly balanced from 0 V. At ss_cold the cells
+    # of row 15 resolved one after another at 0.85 us of the ramp, and the step control stalled on vdd.
+    balance = {}
+    for c in range(COLUMNS):
+        for row in range(ROWS):
+            if real_cell(top, row, c):
+                balance[storage_node(top, row, c, "q" if checkerboard(row)[c] else "qb")] = SENSE_START_V
+        balance[column_node(top, c, "xsense", "latchb")] = SENSE_START_V
+    lines += ["* every real cell and sense amplifier 1 mV off balance, in place of the mismatch of real devices"]
+    lines += ic_lines(balance.items()) + [""]
     lines += [".save v(vdd) v(ready) " + " ".join(f"v(q{c})" for c in range(COLUMNS)), f".tran 0.5n {start + 40:.0f}n uic", "",
              ] + control_start(start - 10) + [f"meas tran ready_before find v(ready) at={start - 2:.0f}n"]
     terms = [level_error("ready_before", 1)]
