@@ -281,11 +281,13 @@ xbig_p big_n big_2 vdd vdd sg13_lv_pmos w=12.0u l=0.13u
 xbig_n big_n big_2 big_s vss sg13_lv_nmos w=18.0u l=0.13u ng=4
 xbig_f big_s foot vss vss sg13_lv_nmos w=18.0u l=0.13u ng=4
 
-* READY once the rail is restored and the large stage's gate is below about 0.45 of vdd
-* strong pull-down puts the trip low
-xbon big_n big_on vdd vss sleep_inverter pw=0.70u nw=1.20u pl=0.15u
-* ready_n drives 6.6 um
-xrdyn big_on ready_q ready_n vdd vss sleep_nand2 pw=0.90u pbw=0.90u nw=1.20u
+* READY once the rail is restored, while the large stage turns on
+* Waiting for the large stage's gate as well cost 0.7 ns of wake at ss_cold. The
+* stage is fully on about 0.5 ns after ready_q, before the first edge that the
+* 0.5 ns rule allows can draw an access's current, and the header's drop in that
+* first access did not grow (doc/design_notes.md).
+* ready_n drives 6.6 um; its pull-down is stacked because it is off in sleep
+xrdyn ready_q ready_n vdd vss sleep_stacked_inverter pw=0.90u nw=1.20u
 * drives the isolation, clamp and reset buffers and the gates that take READY here,
 * 13.9 um, the control's 1.5 um and the port
 xrdyb ready_n ready vdd vss sleep_inverter pw=4.20u nw=2.40u pl=0.15u
