@@ -1,7 +1,8 @@
 * access control on the gated rail
 
 * input latch, transparent while hold is low
-* The input pair is twice the feedback width so a new input overrides the held state.
+* The feedback is off while the latch is transparent, so it never fights the input
+* and stays at minimum size. The input pair only drives the 1.5 um output inverter.
 .subckt input_latch d hold hold_n q q_n vvdd vdd vss
 xin_p1 in_p d vvdd vdd sg13_lv_pmos w=0.30u l=0.13u
 xin_p2 q_n hold in_p vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -74,8 +75,10 @@ xfinish_n finish finish_n vss vss sg13_lv_nmos w=2.70u l=0.13u
 
 * sense enable on reads, only while act and never before READY
 * go is settled long before done, so done reaches sae through a two-high NAND and
-* one NAND whose single 24 um PMOS drives the sixteen amplifier tails and isolation
-* gates, about 35 um. The finish latch holds sae through the replica's recovery.
+* one NAND whose single 24 um PMOS drives the sixteen amplifiers' tails, isolation and
+* latch restore gates, about 43 um. The finish latch holds sae through the replica's
+* recovery.
+* go drives the fast and held NANDs, 8.3 um
 xgo_pr go_n rd vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xgo_py go_n ready vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xgo_pa go_n act vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -84,14 +87,19 @@ xgo_ny go_s1 ready go_s2 vss sg13_lv_nmos w=0.60u l=0.13u
 xgo_na go_s2 act vss vss sg13_lv_nmos w=0.60u l=0.13u
 xgoinv_p go go_n vvdd vdd sg13_lv_pmos w=1.80u l=0.13u
 xgoinv_n go go_n vss vss sg13_lv_nmos w=1.20u l=0.13u
+* fast_n: two 6 um in series pull the 24 um sae PMOS in one gate from done. Its
+* pull-ups only restore fast_n between accesses, so they are small.
 xfast_pd fast_n done vvdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xfast_pg fast_n go vvdd vdd sg13_lv_pmos w=1.20u l=0.13u
 xfast_nd fast_n done fast_s vss sg13_lv_nmos w=6.00u l=0.13u
 xfast_ng fast_s go vss vss sg13_lv_nmos w=6.00u l=0.13u
+* held_n holds sae through the 3 um PMOS once done falls; nothing on it is fast
 xheld_pf held_n finish vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xheld_pg held_n go vvdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xheld_nf held_n finish held_s vss sg13_lv_nmos w=0.60u l=0.13u
 xheld_ng held_s go vss vss sg13_lv_nmos w=0.60u l=0.13u
+* sae falls with act through two 4.8 um in series, 0.5 to 1.1 ns after the
+* output latches have settled (latch_margin_ps), so the stack needs no more width
 xsae_pf sae fast_n vvdd vdd sg13_lv_pmos w=24.0u l=0.13u
 xsae_ph sae held_n vvdd vdd sg13_lv_pmos w=3.00u l=0.13u
 xsae_nf sae fast_n sae_s vss sg13_lv_nmos w=4.80u l=0.13u
@@ -105,6 +113,7 @@ xrdyn_n ready_n ready vss vss sg13_lv_nmos w=0.15u l=0.13u
 xsae_nr sae ready_n vss vss sg13_lv_nmos w=1.20u l=0.13u
 
 * output latches open only after sae has reached the amplifiers
+* sae_n drives the set and reset gates of sixteen output latches, about 38 um
 xsaen_p sae_n sae vvdd vdd sg13_lv_pmos w=2.70u l=0.13u
 xsaen_n sae_n sae vss vss sg13_lv_nmos w=1.80u l=0.13u
 
