@@ -121,8 +121,8 @@ sleep_state: netlists
 .PHONY: cycle_sweep cycle_periods clock_width_sweep window_sweep
 CYCLE_PERIOD := 5
 CYCLE_PERIODS := 5 4.5 4.2 4 3.8 3.6 3.4 3.2 3 2.6 2.2
-# the last passing and first failing periods of the nominal sweep at the slow corners
-CYCLE_SAMPLE_PERIODS := 4,3.8
+# the last passing periods of the nominal sweep at sf_cold and ss_cold (3.6 and 4.5), and the stated cycle
+CYCLE_SAMPLE_PERIODS := 3.6,4.5,5
 CYCLE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 CYCLE_SAMPLE_CORNERS := ss_cold sf_cold
 CLOCK_HIGHS := 0.3,0.5,1,1.5,2.5,3.5,4,4.5,4.7
