@@ -128,8 +128,8 @@ CYCLE_SAMPLE_CORNERS := ss_cold sf_cold
 CLOCK_HIGHS := 0.3,0.5,1,1.5,2.5,3.5,4,4.5,4.7
 CLOCK_CORNERS := ss_cold,ff_hot
 INPUT_GROUPS := input_change ce_change we_change address_change data_change
-INPUT_CHANGES := 0.2,0.5,0.8,1.1,4,4.3,4.6,4.8
-WINDOW_CORNERS := ss_cold
+INPUT_CHANGES := 0.2,0.5,0.8,1.1,4,4.5,4.8
+WINDOW_CORNERS := ss_cold,ff_hot
 SWEEP_CORES := 6
 
 # every period at one corner in one call, so the runs share the cores; the first failure is read

@@ -232,6 +232,7 @@ def scan_probes(probes):
         lines += crossings(name, signal)
     lines += sums("wl_up", [f"{name}_up" for name in probes if re.fullmatch(r"wl\d+", name)])
     lines += sums("q_moves", [f"{name}_{side}" for name in probes if re.fullmatch(r"q\d+", name) for side in ("up", "down")])
+    lines += [f"let {name}_moves = {name}_up + {name}_down" for name in probes if re.fullmatch(r"q\d+", name)]
     # A missing probe leaves this undefined, and with it every figure.
     return lines + sums("probed", [f"mean({name}_on)" for name in probes])
 
@@ -296,8 +297,17 @@ def edge_scan(ops, memory, first_ns, bound_ns, settle_ns):
     body += ["", "* every real cell against the memory"]
     body += sums("cell_errors", [f"({level(cell_name(row, column), 'finish')} ne memory[{row * COLUMNS + column}])"
                                  for row, column in sorted(memory)], size=8)
-    body += ["let moves = count(q_moves, quiet, finish)",
-             "let partial = partial + (faults + q_errors + cell_errors + moves gt 0.5)"]
+    # A read's Q bits with no real cell in its word come from amplifiers that see no cell and decide
+    # on their offset, at times after act has fallen, so only the real bits of a read are held still.
+    read_moves = []
+    for column in range(COLUMNS):
+        real = [f"(row eq {row})" for row in rows if (row, column) in memory]
+        if real:
+            real = real[0] if len(real) == 1 else f"({' + '.join(real)})"
+            read_moves.append(f"{real} * count(q{column}_moves, quiet, finish)")
+    body += ["if kind eq 1", "  let moves = count(q_moves, quiet, finish)", "else"]
+    body += ["  " + line for line in sums("moves", read_moves, size=8)]
+    body += ["end", "let partial = partial + (faults + q_errors + cell_errors + moves gt 0.5)"]
     lines += [("      " + line).rstrip() for line in body]
     lines += ["    end", "  else", "    if kind ne 2", "      let ignored = ignored + 1", "    end", "  end",
               "  let partial = partial + late",

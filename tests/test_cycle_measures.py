@@ -229,6 +229,14 @@ def test_q_moving_outside_a_read_is_partial(tmp_path, time, partial):
     assert scan(tmp_path, signals)["partial_accesses"] == partial
 
 
+@pytest.mark.parametrize("name, partial", [("q0", 0), ("q15", 1)], ids=["no real cell in word 14", "real cell in word 14"])
+def test_q_moving_after_a_read_of_word_14(tmp_path, name, partial):
+    # word 14 holds a real cell in column 15 only, so a late move of q0 after its read is the read's own
+    signals = sequence(OPS)
+    signals[name] = glitch(signals[name], FIRST + 2 * PERIOD + 2.5)
+    assert scan(tmp_path, signals)["partial_accesses"] == partial
+
+
 def test_access_on_an_idle_edge_is_partial(tmp_path):
     ops = [OPS[0], ("idle", 15, INVERSE), OPS[2]]
     signals = sequence([OPS[0], ("read", 15, INVERSE), OPS[2]])

@@ -215,9 +215,15 @@ sensor has a high trip with a 0.9 um PMOS against a 0.15 um NMOS.
 against 0.53 nA for 0.3/0.13 um in the kit's models. Devices that
 are off in sleep now sit in stacks of two, which cut NMOS leakage about 4.7 times.
 
-**The sleep control leaks 177 nA at ff_hot against its 20 nA budget.** It was 106 nA before the
+**The sleep control leaked 177 nA at ff_hot against its budget.** It was 106 nA before the
 wake rework. The small stage's 4.8 um pull-down and the tapered driver's 2.4 um PMOS, both off in
-sleep, are most of the rise. The retention current, 1.17 uA, stays within its 3 uA row.
+sleep, were most of the rise, and the replica bitline's sensor drew 16 nA from a long NMOS that saw
+the floating bitline at about 40 mV. The budget became 120 nA after a review found 20 nA out of
+reach with lv devices alone. The sensor is now footed by grant_n, every NMOS that is off in sleep
+sits in a stack, and PMOS that switch at wake are 0.15 um long and 1.17 times as wide, which keeps
+their drive at ss_cold and cuts their leakage by 40%. The sleep control draws 110.8 nA
+(`signoff sim signoff/murrep.toml sleep --corner ff_hot` on the sleep control's commit 813cc36,
+171.7 nA on the tree before it), with no change in the wake at ss_cold (5.270 and 5.269 ns).
 
 **The self-test's flip-flops leak far more than the kit's Liberty suggests.** The kit has no fast
 Liberty above -40 C; its fast 1.32 V, -40 C file gives 1.06 nW a flip-flop, 67 nA for the 84 of the
@@ -256,6 +262,82 @@ step to 0.2 ns, which ran the fs_hot deck through 40 ns, and uses KLU, which too
 
 
 **The first CI run of the reworked loop spent 264 CPU minutes.** It failed too, on the stalls above, and its read runs took 24 to 58 s and its macro runs 1161 to 1535 s of elapsed time, while other simulations shared the machine. The read bench without the sleep control and with KLU, KLU in every generated bench (a fifth off a 126 ns cut of the macro bench) and the model's planted fault on its own tests instead of five model runs brought the final CI run, with the machine to itself, to 198.0 CPU minutes. That is within the 200, but the 40 minutes meant for the write-assist variant are not left over.
+
+## Interlock and the loop's edges
+
+A review ran back-to-back accesses on the loop above and found wrong reads below 3.8 ns at
+ss_cold, a lost write at 3.0 ns and an edge started 1.1 ns late, all with READY high. The clock
+gating now re-arms only while CLK is low and the loop is idle, done is reset while precharge is on,
+the amplifier's latch nodes are restored to vvdd between accesses, and the word line is reset from
+finish. The figures below name their runs; `--samples 0` unless a sample count is given.
+
+**The interlock lengthens the shortest cycle at ss_cold.** With the idle condition, every edge is
+taken down to 4.5 ns at ss_cold, 3.4 ns at sf_cold, 3.6 ns at fs_hot, 3.0 ns at tt and below 2.2 ns
+at ff_hot, and below that edges are ignored as a whole, never started late or partly (`make
+cycle_periods`, doc/sweeps/cycle_periods_*.txt). The same loop with the idle condition taken out
+(the planted fault interlock_without_idle, on a copy) took every edge at 3.3 ns at ss_cold, sf_cold
+and ff_hot, because done's reset and the latch restore already cure the misreads that the review
+saw there; at 3.0 ns and ss_cold its second edge read a wrong bit. The wait for sae, the write
+timer and the replica bitline's sensor is what a safe edge costs. The stated cycle is 5 ns, and
+the whole-or-none row runs at 3 ns, where the loop without the condition still fails.
+
+**The word line still falls 255 ps after sae at tt, against 150 ps aimed for.** Before this work it
+was 266 ps (CI of 4305bce). Attempts, each on the read bench at tt:
+
+| Attempt | Word line after sae (ps) | Header drop in the first access, ff_hot (%) |
+|---|---|---|
+| pull-up on the high predecode, 1.5 um, fighting the NAND3 stack | 251 | 2.82 (copy of the wake deck) |
+| the same at 3 um, reset and finish inverters widened (commit 312fbfe) | 233 | 3.13 |
+| the same at 5 um (copy of the read deck) | 231 | not run |
+| pull-up of 2 or 3 um on finish_n itself (copies of the read deck) | 275, 285 | not run |
+| foot on each NAND cut by the reset, 1.5 um pull-up without a fight (kept) | 255 | 2.88 |
+| the same at 4 um with a 3.6/4.8 um reset inverter | 240 | 3.24 |
+
+finish rises 130 ps after done (53 ps in the latch node's three-high stack, 77 ps in its inverter
+into 17 um of gate), and the driver's 2 um pull-down takes 75 ps into the word line. Every faster
+reset adds its current just as sae fires and the amplifiers resolve, where the header's drop
+peaks, so a stronger one breaks the header's 3% first. The low bitline is still at 136 mV (tt) when
+the word line has fallen to half supply, against half supply aimed for.
+
+**The latch restore slowed precharge's release at ff_hot.** The restore adds 0.6 um of PMOS gate to
+pre_n in every column, and the clearance between precharge off and the word line on fell from 57.7
+to 33.9 ps at ff_hot. The precharge driver's pull-up went from 3.6 to 5.4 um, which gave 57.2 ps.
+
+**The latch restore is slower in the drawn column than on the sense bench.** Two 0.3 um PMOS in
+series take the losing latch node to 98% of vvdd 435 ps after sae falls on the sense bench at
+ss_cold, but 834 ps in the extracted column, because the node also charges the amplifier's common
+node through its NMOS. About 1.5 um would reach 0.5 ns. The old data left on the bitlines is 50 mV
+0.5 ns after sae falls and 1 mV after 1 ns (64 and 30 mV without the restore), and the interlock
+holds the next word line off for longer than that, so the restore stays at the drawn 0.3 um.
+
+**The done reset costs energy.** It is ratioed against the detector's 4 um PMOS while precharge
+restores the replica bitline. With it, the word line reset, the latch restore and the wider
+precharge driver, the read bench's energy for one read rose from 1.36 to 1.59 pJ at tt. A series
+PMOS that cut the detector during precharge instead saved 3% of that but lengthened t_d, raising
+the split at tt from 400 to 427 mV (copies of the read deck), so the ratioed reset stays.
+
+**READY waited 0.7 ns for the large header stage.** At ss_cold the wake took 5.27 ns, with the
+large stage's gate falling 0.42 ns after the restore latch set and READY 0.48 ns after that
+(a copy of the wake deck cut at 7.5 ns). READY now follows the restore latch alone. The large
+stage is fully on about 0.5 ns after the latch, before the first edge that the 0.5 ns rule allows
+can draw an access's current, so the header's drop in that access stayed at 2.93% at ff_hot. Wake
+went to 4.78 ns at ss_cold and 2.46 ns at ff_hot, and the inrush at ff, 1.32 V, -40 C to 6.99 mA
+(`signoff sim signoff/murrep.toml wake --corner ss_cold,ff_hot` and `--corner ff_hot --at
+temp=-40` on commit aff47e7). The 4 ns goal is still not met: SLEEP to the small stage takes 0.31
+ns, the rail and the 33 bitlines reach the replica bitline's sensor 1.08 ns later, the restore latch
+and READY take 0.37 ns, the user's rule 0.5 ns, and the read itself 2.22 ns.
+
+**The power-up bench stalled at ss_cold with the harmful latch states.** The real cells and
+amplifiers started exactly balanced on nominal devices and resolved one after another at 0.85 us,
+and ngspice stopped with a time step too small. They now start 1 mV off balance, as in the asleep
+benches. The latches themselves are skewed to power up asleep: grant set, ready_q, act_q and armed
+clear (powerup at ss_cold and ff_hot on commit 813cc36, 0 errors; on the sleep control alone with
+SLEEP high, 30 runs over five corners, three ramps and both CLK levels, and 20 samples at ss_cold
+and ff_hot, all ended asleep).
+
+**One run of the period sweep stalled.** At ss_cold and 2.6 ns, ngspice stopped with a time step too
+small on vdd at 19.4 ns (doc/sweeps/cycle_periods_ss_cold.txt). It is counted void, not passed; the
+periods either side ignore edges as a whole.
 
 ## Model
 
