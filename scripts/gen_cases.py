@@ -287,24 +287,20 @@ def edge_scan(ops, memory, first_ns, bound_ns, settle_ns):
             "let quiet = fall + settle", "if kind eq 1"]
     body += [f"  let memory[row * {COLUMNS} + {column}] = op_data[k * {COLUMNS} + {column}]" for column in range(COLUMNS)]
     body += ["  let quiet = start", "else"]
-    terms = []
+    # the rows that hold a real cell in each column, as a weight that is 1 for the access's own row
+    real = {}
     for column in range(COLUMNS):
-        real = [f"(row eq {row})" for row in rows if (row, column) in memory]
-        if real:
-            real = real[0] if len(real) == 1 else f"({' + '.join(real)})"
-            terms.append(f"{real} * ({level(f'q{column}', 'finish')} ne memory[row * {COLUMNS} + {column}])")
+        weights = [f"(row eq {row})" for row in rows if (row, column) in memory]
+        if weights:
+            real[column] = weights[0] if len(weights) == 1 else f"({' + '.join(weights)})"
+    terms = [f"{weight} * ({level(f'q{column}', 'finish')} ne memory[row * {COLUMNS} + {column}])" for column, weight in real.items()]
     body += ["  " + line for line in sums("q_errors", terms, size=8)] + ["end"]
     body += ["", "* every real cell against the memory"]
     body += sums("cell_errors", [f"({level(cell_name(row, column), 'finish')} ne memory[{row * COLUMNS + column}])"
                                  for row, column in sorted(memory)], size=8)
     # A read's Q bits with no real cell in its word come from amplifiers that see no cell and decide
     # on their offset, at times after act has fallen, so only the real bits of a read are held still.
-    read_moves = []
-    for column in range(COLUMNS):
-        real = [f"(row eq {row})" for row in rows if (row, column) in memory]
-        if real:
-            real = real[0] if len(real) == 1 else f"({' + '.join(real)})"
-            read_moves.append(f"{real} * count(q{column}_moves, quiet, finish)")
+    read_moves = [f"{weight} * count(q{column}_moves, quiet, finish)" for column, weight in real.items()]
     body += ["if kind eq 1", "  let moves = count(q_moves, quiet, finish)", "else"]
     body += ["  " + line for line in sums("moves", read_moves, size=8)]
     body += ["end", "let partial = partial + (faults + q_errors + cell_errors + moves gt 0.5)"]
