@@ -16,9 +16,9 @@ every bench that holds the column simulates its extraction.
                  VDD (always on)                                  VVDD (gated)
    SLEEP ---> [sleep_control] -- clamp, iso, rst, small_n, big_n, vclamp --> [header] --> VVDD
    CLK, CE -> clock gating latch, mutual exclusion with SLEEP, access state act, READY
-                   |  act                                   ^ finished
-   WE, A[3:0] --> [control] -- wl_en, pre_n, wr_en, sae, sae_n, hold   <-- done, rwl
-                   |  al[3:0], wl_en
+                   |  act                                   ^ finished, idle
+   WE, A[3:0] --> [control] -- wl_en, wl_reset_n, pre_n, wr_en, sae, sae_n, hold   <-- done, rwl
+                   |  al[3:0], wl_en, wl_reset_n
                  [row_decoder] -- wl[15:0] --------------+-- rwl (replica row)
                    16 x [column]: 16 bitcells,            |
                    precharge, sense_amp                 [replica]: 16 cells held at 0,
@@ -37,16 +37,25 @@ addressed word line and the replica word line rise through matched paths (a NAND
 with its storage node tied low, discharge the replica bitline, and a skewed inverter raises
 `done` when it falls through about 0.53 to 0.68 of the supply.
 
-`done` sets a latch in the gated control (`finish`), which ends `wl_en` at once and is cleared
-only when `act` falls. The latch, not `done`, holds the word line off, so the replica bitline's
-recovery after precharge cannot open it a second time. On a read, `done` raises `sae` through two
-gates (a NAND with the read flag, gated by READY and `act`, and one strong NAND), the sense
-amplifiers latch, and the output latches take their result while `sae` is high. Precharge returns
-only once the replica word line, which ends with the farthest row, is sensed low, and only then is
-the access reported finished to `act`. `act` clears, which drops `sae` after the output latches
-have captured. A write has its own, longer pulse: the latch is set by a write timer after `done`,
-the write drivers hold their bitlines until the word lines are low, and precharge follows them.
-Q does not change on a write.
+`done` sets a latch in the gated control (`finish`), which ends `wl_en` and, through a foot and a
+pull-up on each high predecode NAND of the decoder, the word line itself, and is cleared only when
+`act` falls. The latch, not `done`, holds the word line off, so the replica bitline's recovery after
+precharge cannot open it a second time. On a read, `done` raises `sae` through two gates (a NAND
+with the read flag, gated by READY and `act`, and one strong NAND), the sense amplifiers latch, and
+the output latches take their result while `sae` is high. Precharge returns only once the replica
+word line, which ends with the farthest row, is sensed low, and only then is the access reported
+finished to `act`. While precharge is on, `done` is pulled low by a reset ratioed against the
+detector, so it falls within a gate. `act` clears, which drops `sae` after the output latches have
+captured, and each amplifier's latch nodes are then pulled back to the rail until the next access
+releases precharge, so no old data is left on a restored bitline. A write has its own, longer
+pulse: the latch is set by a write timer after `done`, the write drivers hold their bitlines until
+the word lines are low, and precharge follows them. Q does not change on a write.
+
+The clock gating on VDD re-arms for the next edge only while CLK is low and the loop is idle: the
+replica bitline's sensor sees it restored, and the control's `idle` (done, the write timer and sae
+all low), brought across from the gated rail, is high. An edge that comes before that finds the
+gating disarmed and is ignored as a whole. It is never started late on whatever inputs are there by
+then, and never cut short.
 
 SLEEP high is granted once no access is active and the last access is finished, whatever CLK
 does: an edge claims the mutual exclusion only while it is armed, and it is disarmed as soon as its
@@ -54,10 +63,13 @@ access starts and armed again only while CLK is low. READY falls, Q is isolated 
 line is clamped, the header turns off and only then does an NMOS clamp pull VVDD to VSS. SLEEP low
 releases the clamp and turns on the small header stage in one step, two gates after the grant
 falls. The precharge devices restore every bitline and the replica bitline, and once the replica
-bitline is sensed high, the large stage is switched on through a tapered driver, whose turn-on
-then carries only the rest of the restore. READY rises when the large stage's gate is low and the
-restore latch is set. The clamps and the Q isolation are released with READY, and an always-on
-inverter of READY holds sae low while the gated rail ramps.
+bitline is sensed high and the control is idle, a restore latch is set. It switches the large
+stage on through a tapered driver, whose turn-on then carries only the rest of the restore, and
+raises READY. The large stage is fully on about 0.5 ns later, before the first edge that the port
+rules allow can draw an access's current. The clamps and the Q isolation are released with READY,
+and an always-on inverter of READY holds sae low while the gated rail ramps. Every latch of the
+sleep control is skewed to power up in the asleep state: grant set, the restore latch, the access
+state and the gating clear.
 
 ## Ports
 
@@ -73,14 +85,26 @@ inverter of READY holds sae low while the gated rail ramps.
 | SLEEP | input | high requests sleep, and the array keeps its data |
 | READY | output | high once the wake sequence is done, low from the sleep grant on |
 
-Timing rules for the user:
+Timing rules for the user. The figures were swept on murrep_critical on nominal devices at
+every corner, and with 10 mismatch samples at ss_cold and sf_cold, by the make targets named
+(doc/sweeps/), and each is stated with the margin given:
 
-- A, WE and D pass through latches that are transparent while the macro is idle and close about
-  0.5 ns (tt) to 1 ns (ss_cold) after the CLK edge, so they must be stable from 0.5 ns before the
-  edge to 1.5 ns after it. These windows come from the access waveforms and are not yet swept.
+| Rule | Stated | Swept limit | Margin |
+|---|---|---|---|
+| Minimum cycle, CLK rise to CLK rise | 5 ns | every edge taken down to 4.5 ns at ss_cold (10 samples at 4.5 ns too), 3.6 ns at fs_hot, 3.4 ns at sf_cold, 3.0 ns at tt, below 2.2 ns at ff_hot (`make cycle_periods`, `make cycle_sweep`) | 0.5 ns at ss_cold |
+| CLK high | at least 1 ns | 0.5 ns at ss_cold, 0.3 ns at ff_hot, at the 5 ns cycle (`make clock_width_sweep`) | 0.5 ns |
+| CLK low | at least 1 ns | 0.3 ns at ss_cold and ff_hot, at the 5 ns cycle | 0.7 ns |
+| Setup of CE, WE, A and D before the rising edge | at least 1 ns | 0.5 ns at ss_cold, all four together (`make window_sweep`) | 0.5 ns |
+| Hold of CE, WE, A and D after the rising edge | at least 1.5 ns | 1.1 ns at ss_cold, 0.5 ns at ff_hot, all four together | 0.4 ns |
+
+- An edge inside the minimum cycle is outside the contract. It is either ignored as a whole or
+  taken as a whole on its own inputs, never started late or on later inputs (no partial access at
+  any swept period, and the project's row cycle_whole at 3 ns). An ignored edge is not
+  reported, so the user must keep to the cycle.
 - The first CLK edge after wake must come at least 0.5 ns after READY rises. An earlier edge is
-  either ignored or taken, always as a whole (at tt, edges from 0.17 ns after READY were taken,
-  doc/sweeps/ready_race_tt.txt).
+  either ignored or taken, always as a whole (at tt, edges from 0.17 ns after READY were taken on
+  an earlier loop, doc/sweeps/ready_race_tt.txt; ss_cold and ff_hot in
+  doc/sweeps/ready_race_ss_cold_ff_hot.txt).
 - Read data is valid from the access time after the edge until the sleep grant, which comes
   after done falls. Q is forced low at the grant, so SLEEP must stay low until the read data has
   been captured.

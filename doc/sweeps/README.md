@@ -15,9 +15,35 @@ printed. A run that ngspice aborted is marked void there, whatever its log print
 | vvdd_force_ff_hot.txt | vvdd_sweep | vvdd_force | ff_hot | VVDD forced from 0 to 1.32 V through 1 ohm with the header off | supply current of 1.17, 1.22, 7.22, 13.0, 22.3, 4.14, 1.05 and 0.76 uA at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.32 V |
 | wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1, -0.2 and 0 ns SLEEP won and the bench printed 32 bit errors for the write that it expects |
 
-The records above were made by one `make sweeps` on the tree of the self-timing and wake rework
-(ready_sweep again after the bench's READY time was moved to 2.60 ns), 82 CPU minutes in all.
-Every run finished.
+| cycle_periods_CORNER.txt | cycle_periods | cycle | each corner | period of back-to-back accesses from 5 down to 2.2 ns, nominal devices | every edge taken down to 3.0 ns (tt), 4.5 ns (ss_cold), 2.2 ns (ff_hot), 3.4 ns (sf_cold) and 3.6 ns (fs_hot); below that edges are ignored whole, 0 partial accesses at all 55 points; one run at ss_cold and 2.6 ns stalled and is void |
+| cycle_samples_ss_cold.txt, cycle_samples_sf_cold.txt | cycle_sweep | cycle | ss_cold, sf_cold | 10 mismatch samples and nominal devices at 3.6, 4.5 and 5 ns | ss_cold: every edge taken at 4.5 and 5 ns, edges ignored whole at 3.6 ns; sf_cold: every edge taken at all three periods; 0 partial accesses. Four runs stalled and are void: ss_cold sample 9 at 4.5 ns and sample 4 at 5 ns, and sf_cold sample 6 at all three periods |
+| cycle_clock_high.txt | clock_width_sweep | cycle | ss_cold, ff_hot | CLK high from 0.3 to 4.7 ns in a 5 ns cycle | every edge taken from 0.5 to 4.7 ns high at ss_cold and from 0.3 ns at ff_hot; at 0.3 ns high and ss_cold two edges were ignored whole |
+| cycle_input_change.txt, cycle_ce_change.txt, cycle_we_change.txt, cycle_address_change.txt, cycle_data_change.txt | window_sweep | cycle | ss_cold, ff_hot | the time after an edge at which all inputs, or one group, take the next edge's value, 0.2 to 4.8 ns in a 5 ns cycle | A, WE and D need 1.1 ns of hold at ss_cold (fail at 0.8 ns) and 0.5 ns at ff_hot (fail at 0.2 ns), with partial accesses where they change too soon; CE needs 0.5 ns of setup at ss_cold (at 0.2 ns one edge was ignored whole) and no hold in the range |
+| ready_race_ss_cold_ff_hot.txt | ready_sweep | ready_race | ss_cold, ff_hot | first CLK edge after a long sleep from 1.0 ns before to 2.0 ns after READY's time at tt | ignored whole up to 0.25 ns (ss_cold) and 0.11 ns (ff_hot) after READY, taken whole from 0.56 and 0.41 ns, 0 partial errors and 0 bit errors at all 20 points |
+
+The records up to vvdd_force_ff_hot.txt were made by one `make sweeps` on the tree of the
+self-timing and wake rework (ready_sweep again after the bench's READY time was moved to 2.60 ns),
+82 CPU minutes in all, and every run finished. They were not made again on the interlocked loop.
+The cycle records and ready_race_ss_cold_ff_hot.txt were made on the interlocked loop, the cycle
+records with `SWEEP_CORES=6` (cycle_periods) and `SWEEP_CORES=8` (the others) on 8 cores.
+
+## Back-to-back accesses
+
+The cycle bench runs 13 edges on murrep_critical: read-read, read-write, write-read and
+write-write pairs of words 15 and 14 with opposite data in column 15, each way round, an edge with
+CE low and a last read. Inputs take the next edge's value a set time after each edge (1.5 ns
+unless swept). `bit_errors` holds every edge to its access (each read's Q at the next edge and the
+31 real cells at the end), so a skipped edge counts. `partial_accesses` counts only what must never
+happen: act rising more than 1 ns after its edge, an access without exactly one pulse of its own
+word line, a cell or a real Q bit off the memory that the started accesses leave, Q moving after a
+read has ended or during a write, and an access on the CE-low edge. `ignored_edges` counts edges
+with CE high that started nothing.
+
+The interlock shows as edges ignored whole below each corner's shortest cycle, never as a partial
+access, as long as the inputs keep to their window. Inputs that change inside the hold time give
+partial accesses, which the port rules exclude. The stalls are ngspice's step control on vdd
+("timestep too small"), in runs with mismatch at the cold corners and one nominal run at 2.6 ns;
+the FIGURES lines mark them void.
 
 ## First edge after wake
 
@@ -31,11 +57,17 @@ tell the two outcomes apart, so `act` is what catches an access that left Q at 0
 counts the second read, the 31 real cells at the end, READY, and a second edge that started no
 access. `late_edge_lost` is 1 where an edge 0.5 ns or more after READY was ignored.
 
-READY rose 1.53 ns after SLEEP fell (2.59 to 2.60 ns into the run). At tt the edge was ignored up
+On the interlocked loop (ready_race_ss_cold_ff_hot.txt) READY rose at 2.98 ns into the run at
+ss_cold and 1.97 ns at ff_hot. At ss_cold edges up to 0.25 ns after READY were ignored and those
+from 0.56 ns were taken; at ff_hot an edge 0.11 ns after READY was ignored and those from 0.41 ns
+were taken. Every one of the 20 runs was whole (0 partial errors, 0 bit errors), and no edge 0.5 ns
+or more after READY was lost.
+
+On the earlier loop (ready_race_tt.txt), READY rose 1.53 ns after SLEEP fell (2.59 to 2.60 ns into the run). At tt the edge was ignored up
 to 0.10 ns after READY and taken from 0.20 ns, each time whole, as on the first landing. A finer
 run of the first landing's bench put the boundary between 0.1728 and 0.1742 ns at the pins; it
 was not repeated for this record. An edge less than 0.5 ns after READY is not always ignored, but
-it is never half taken. The other corners are not swept.
+it is never half taken. The other corners of that loop were not swept.
 
 ## Sleep against a write
 
