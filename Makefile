@@ -80,7 +80,7 @@ FIGURES = sh -c 'runs=$$1; shift; echo "figures from each run.log in $$runs/spec
 	echo "$$line"; done' figures
 
 .PHONY: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep sleep_state
-sweeps: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep
+sweeps: ready_sweep vvdd_sweep sleep_sweep race_sweep short_sweep cycle_periods cycle_sweep clock_width_sweep window_sweep
 
 # clock_offset counts from READY at tt, so the corners where READY comes later or sooner get a wider sweep
 ready_sweep: netlists layout
