@@ -254,7 +254,7 @@ xvclb vclamp_n vclamp vdd vss sleep_inverter pw=1.80u nw=1.20u
 * large stage on and READY high.
 * ready_s_n into the latch's 2.0 um, whose 0.9 um stack sets ready_q
 xrset rbl_ok grant_n idle ready_s_n vdd vss sleep_nand3 pw=0.45u nw=0.90u ncw=0.90u
-* ready_q drives 5.0 um and is raised by its 1.4 um pull-up. The holding pull-up is
+* ready_q drives 6.2 um and is raised by its 1.4 um pull-up. The holding pull-up is
 * 0.15 by 0.5 um, so ready_q powers up clear.
 xrdyq ready_s_n ready_qn ready_q vdd vss sleep_nand2 pw=1.40u pl=0.15u pbw=0.15u pbl=0.50u nw=0.60u
 * ready_qn only has to fall before the next read takes the replica bitline down, so

@@ -7,7 +7,9 @@ added the cases S1 to S5. The first landing was then reviewed by reading its net
 re-running CI and probing waveforms (T1 to T5), and the layout plan against the kit's rules (T6
 to T10). The drawn column, the model and the self-test were reviewed by re-running CI, probing
 waveforms at four corners and held-out seeds (U1 to U13), and the plan for the loop's rework and
-the write-assist variant by reading it against those findings (V1 to V4). Each finding is listed
+the write-assist variant by reading it against those findings (V1 to V4). The reworked loop and
+wake were reviewed by re-running CI, reading waveforms, a back-to-back access bench and held-out
+seeds (W1 to W13), and the plan for the interlock by reading it against the netlists (X1 to X7). Each finding is listed
 with its failing case, its severity, the fix and the test or run that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given
 here.
 
@@ -390,3 +392,136 @@ here.
        -40 C.
      - wake bench at every corner and the ff, 1.32 V, -40 C run: peak supply current and each
        step against its budget.
+   * - W1
+     - serious
+     - The planted fault ``bitcell_narrow_access`` was no longer caught by model_split (13 to 15%
+       against 15%) and had been taken out of signoff's fault list, with the miss written only in
+       README prose.
+     - The fault is back in ``signoff/murrep.toml`` with ``fails = "spec:model_split"`` and listed in
+       ``signoff/pending`` as ``murrep:faults:bitcell_narrow_access`` with its figure.
+       ``model_one_term`` stays beside it.
+     - CI prints the pending row, and the murrep configuration ends SIGNOFF OPEN on that one item.
+   * - W2
+     - serious
+     - The model copies the timing it is compared with.
+     - Taken by the write-assist variant's work on the model, which builds every parameter from
+       block runs.
+     - Not built yet; model_split and model_sae_time still run on today's model.
+   * - W3
+     - serious
+     - Back-to-back accesses went wrong below 3.8 ns at ss_cold with READY high: wrong reads, a lost
+       write, an edge started 1.1 ns late on later inputs.
+     - The clock gating re-arms only while CLK is low and the loop is idle: the replica bitline
+       sensed restored and the control's idle (done, the write timer and sae low), brought into the
+       always-on side as ``idle``. READY's set waits for the same. done is reset while precharge is
+       on. The amplifier's latch nodes are precharged to the rail from sae falling until the next
+       access.
+     - Bench ``cycle`` on murrep_critical, rows ``cycle_min`` (every access right at the stated
+       minimum period) and ``cycle_whole`` (at two thirds of it, every edge whole or ignored) at
+       ss_cold, sf_cold and ff_hot; planted fault ``interlock_without_idle``; ``make cycle_sweep``,
+       ``clock_width_sweep`` and ``window_sweep`` recorded in doc/sweeps/.
+   * - W4
+     - serious
+     - The self-test's 84 flip-flops on the always-on supply make 3.16 uA in sleep with the macro.
+     - Taken by the self-test's next work (its engine on a supply that is off in sleep).
+     - Not built yet; the sleep bench prints the flip-flops' share.
+   * - W5
+     - minor
+     - precharge_clearance was judged on nominal devices only.
+     - ``samples = 30`` on the row, sharing the read bench's sampled runs.
+     - precharge_clearance over the 150 read samples.
+   * - W6
+     - minor
+     - The write-pulse bench carried a stale replica word line load (4.96 um against 2.51 um).
+     - benches/write_pulse.sp is typed out by scripts/gen_write_pulse.py with the replica row
+       load of scripts/gen_tops.py.
+     - write_pulse and write_release at sf_cold and ss_cold, 30 samples, before and after
+       (doc/runs/write_pulse_fixture.txt); a pytest test holds the fixture to the top's.
+   * - W7
+     - minor
+     - The wake bench's first read could not show half its bits, no edge came during the ramp, and
+       ready_race ran at tt only.
+     - The wake bench reads word 15 and then word 14, its inverse, after the first wake, and runs a
+       free-running 50 MHz clock through the second wake's ramp; ready_race is a make target at
+       ss_cold and ff_hot too.
+     - wake and wake_retention at every corner; doc/sweeps/ready_race_ss_cold_ff_hot.txt.
+   * - W8
+     - minor
+     - The sleep control leaked 177 nA at ff_hot.
+     - Every NMOS that is off in sleep sits in a stack; PMOS that switch at wake or on an access
+       are 0.15 um long and 1.17 times as wide, and those that only hold a node 0.15 by 0.5 um; the
+       replica bitline's sensor is footed by grant_n. The header keeps its width (X5).
+     - Sleep bench at ff_hot, current by block; wake at ss_cold for the cost. The figures are in
+       the README from the final CI run.
+   * - W9
+     - minor
+     - Power-up was run only with every latch leaning the harmless way.
+     - The five latches are skewed to power up asleep (grant set, the restore latch, act and armed
+       clear): weak holding pull-ups on ready_q and act_q, long pull-ups on grant_n, strong feedback
+       pull-downs on armed and ready_qn. No power-on reset draws current.
+     - powerup at ss_cold and ff_hot, starting with act_q, armed and the gating latch set with CLK
+       high and the restore latch set with the grant clear. While designing, the sleep control alone
+       with SLEEP high at five corners, three ramps and both CLK levels, and 20 samples at ss_cold
+       and ff_hot (decks outside signoff).
+   * - W10
+     - minor
+     - The word line stayed on 270 to 400 ps after sae.
+     - A reset on the decoder's high predecode from finish, through a foot on each NAND and a
+       1.5 um pull-up. A goal, not met: see doc/design_notes.md for the attempts.
+     - Read bench, word line after sae and the low bitline at the word line's fall, every corner.
+   * - W11
+     - minor
+     - Size reasons stale or missing in the control and the sleep control.
+     - Reasons beside each device, from the numbers.
+     - Reading of cells/control.sp and cells/sleep_control.sp.
+   * - W12
+     - minor
+     - Model details (t_d mismatch, shared draws, copied loads, untested interpolation).
+     - Taken by the write-assist variant's work on the model.
+     - Not built yet.
+   * - W13
+     - minor
+     - CPU budgets in seconds do not carry between machines and the base left no room.
+     - FILLED
+     - The CPU table from the final CI run, with the machine named.
+   * - X1
+     - serious
+     - finished waiting for sae low would deadlock every read.
+     - The interlock sits at the next access's start; finished, act and sae keep their order.
+     - cycle_min and cycle_whole; every read row.
+   * - X2
+     - serious
+     - An equaliser between the amplifier's latch nodes would pull the winning node to mid-supply
+       with the output latch open.
+     - Each latch node has its own two-PMOS restore to vvdd, gated by sae and pre_n, so it
+       conducts only from sae falling until the next access releases precharge.
+     - sense_latch_margin over its samples; cycle_min and cycle_whole; the sense bench prints
+       the restore time.
+   * - X3
+     - serious
+     - The self-test's engine powered off with the macro would lose its retention element.
+     - Taken by the self-test's next work.
+     - Not built yet.
+   * - X4
+     - serious
+     - A cut to two thirds of the base's CPU was not supported by the savings at hand.
+     - FILLED
+     - The CPU table from the final CI run.
+   * - X5
+     - minor
+     - The header's drop was measured on a read alone.
+     - The header keeps its width; the wake bench prints its drop on the write after wake too.
+     - wake bench, header_drop_pct and header_drop_write_pct at every corner.
+   * - X6
+     - minor
+     - done pulled low by precharge no longer proves the replica bitline restored.
+     - The interlock and READY take the restore from the replica bitline's own sensor (rbl_ok).
+       The reset's drain on done is in every read bench, so t_d carries it.
+     - cycle rows at ss_cold and sf_cold; split and model_sae_time.
+   * - X7
+     - minor
+     - A clamp on the word line cannot pull against its driver, and a faster fall eats the write
+       pulse's margin.
+     - The reset acts on the driver's input. The write timer kept its size, since write_pulse
+       stayed far above its 100 ps.
+     - write_pulse and write_release at sf_cold and ss_cold, 30 samples; precharge_clearance.

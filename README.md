@@ -263,8 +263,9 @@ last `make signoff`, the plot decks and the low-supply summary (it needs matplot
 these runs in CI.
 `make netlists` types out the generated netlists and benches again: `cells/row_decoder.sp` by
 `scripts/gen_row_decoder.py`, `cells/murrep.sp` and `cells/murrep_critical.sp` by
-`scripts/gen_tops.py`, the macro benches by `scripts/gen_benches.py`, and the sleep and wake case
-benches by `scripts/gen_cases.py`. `scripts/gen_datasheet_decks.py` types the datasheet's decks
+`scripts/gen_tops.py`, the macro benches by `scripts/gen_benches.py`, the sleep and wake case
+benches and the cycle bench by `scripts/gen_cases.py`, and `benches/write_pulse.sp` by
+`scripts/gen_write_pulse.py`. `scripts/gen_datasheet_decks.py` types the datasheet's decks
 (a stretched read bench and plot copies of snm and wake) into `build/datasheet/`. The other blocks in `cells/` and the benches `read`, `column`,
 `snm`, `write`, `drv`, `sense` and `decoder` have no generator and are edited directly.
 
@@ -416,17 +417,18 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 |---|---|---|---|
 | macro | murrep_critical | checkerboard written to all 16 words, each word read and its inverse written at 50 MHz, the inverse read, Q checked to hold through writes; the 31 real bits compared | function_typical, function, supply_current |
 | access | murrep_critical | one read of word 15 from idle, every output bit toggling, CLK to the last Q bit; also the skew of rwl against wl15 | read_access |
-| read | column 15 with the replica, decoder, control, header and one write driver and output latch, act from a kit flip-flop, the other columns as summed gates, 20 pF of decoupling on the 2 ohm supply | every latch and cell set by `.ic`, then writes 1 and 0 into the critical cell through the self-timed pulse and reads each back; split at the detector and at sae, the word line's fall after sae, sae's width, the output latch's margin to sae falling, the clearance of precharge and open word lines, word line pulses an access, the write drivers' hold, and supply energy an access | split, read_correct, precharge_clearance, sense_latch_margin, word_line_single_pulse, word_line_pulse |
+| read | column 15 with the replica, decoder, control, header and one write driver and output latch, act from a kit flip-flop, the other columns as summed gates, 20 pF of decoupling on the 2 ohm supply | every latch and cell set by `.ic`, then writes 1 and 0 into the critical cell through the self-timed pulse and reads each back; split at the detector and at sae, the word line's fall after sae and the low bitline then, sae's width, the output latch's margin to sae falling, the clearance of precharge and open word lines, word line pulses an access, the write drivers' hold, and supply energy an access | split, read_correct, precharge_clearance, sense_latch_margin, word_line_single_pulse, word_line_pulse |
 | snm, write, drv | one bitcell, DC | read butterfly (Seevinck's rotated axes), bitline write trip, hold butterfly against a falling supply | read_snm, write_margin, drv |
-| wake | murrep | asleep from the long-sleep state, wake and a read of word 15 on the first edge after READY (0.44 ns after it through an ideal delay and a kit OR gate); then a write of word 15 with SLEEP 0.3 ns after its CLK and CLK held high, sleep, a second wake and read, all 256 cells compared; also each wake step against its budget, peak supply current, the header drop in the first access and sae's highest level on the ramp | wake, wake_retention, sleep_clock_high |
+| wake | murrep | asleep from the long-sleep state, wake and a read of word 15 on the first edge after READY (0.44 ns after it through an ideal delay and a kit OR gate), then a read of word 14, its inverse, so every Q bit shows a read; then a write of word 15 with SLEEP 0.3 ns after its CLK and CLK held high, sleep, a second wake with a free-running 50 MHz clock through the ramp (an edge 1 ns into it, which must be ignored) and a read on the next edge, all 256 cells compared; also each wake step against its budget, peak supply current, the header drop in the first read and in the write, and sae's highest level on the ramp | wake, wake_retention, sleep_clock_high |
 | sleep | murrep | asleep from the long-sleep state, supply current averaged from 50 to 100 ns, split by block, and two kit flip-flops for the self-test's 84 | retention_current |
-| powerup | murrep_critical | supply ramp of 1 us with the latches leaning to their worst states, then a write and a read of word 15 | powerup |
+| powerup | murrep_critical | supply ramp of 1 us from the harmful latch states (the access state, the gating and armed set with CLK high, the restore latch set with the grant clear), then a write and a read of word 15 | powerup |
 | sleep_race | murrep_critical | a write of word 15 with SLEEP 0.05 ns after its CLK, sleep, wake, read; the write must be whole or absent, and `winner` says which | sleep_race |
 | sleep_short | murrep_critical | a SLEEP pulse ending just after the grant, then a read of word 15 and the 31 real cells compared; then a read with SLEEP 0.3 ns after its edge, Q checked at the grant | sleep_short, sleep_after_read |
 | column | the extracted column alone | reads a 0 and a 1 from rows 0 and 15 (signoff/column.toml) | column_read |
 | kit_rules | the drawn column's GDS | LU.b tie distance and wide-metal spacing (signoff/column.toml) | tie_distance, wide_spacing |
 | model | the read path's blocks one by one, then the read bench on nominal devices | the block runs of the model (section Model), the fit, the prediction from 0.6 to 1.32 V and the transistor read beside it, every corner | model_split, model_sae_time |
-| write_pulse | column 15 with the replica, decoder, control, header and one write driver, act from a kit flip-flop | writes 0 and then 1 into the far cell; time from the cell's flip to the word line's fall, and from the word line low to the write drivers letting go | write_pulse, write_release |
+| write_pulse | column 15 with the replica, decoder, control, header and one write driver, act from a kit flip-flop, the replica row's load as in the tops | writes 0 and then 1 into the far cell; time from the cell's flip to the word line's fall, and from the word line low to the write drivers letting go | write_pulse, write_release |
+| cycle | murrep_critical | 13 back-to-back edges at `period` (read-read, read-write, write-read and write-write pairs of words 15 and 14 with opposite data, an edge with CE low, a last read), inputs changing 1.5 ns after each edge; every edge's access against an expected memory | cycle_min (5 ns), cycle_whole (3 ns) |
 | bist, bist_reset | the self-test's RTL with a behavioural macro, in Icarus | 62 runs with one injected fault each; the reset test | bist_bench, bist_reset |
 | bist_flow | the self-test through the stock OpenROAD flow | routing violations, setup and hold slack at slow and fast with a 5% derate | bist_route, bist_setup_slow, bist_hold_slow, bist_setup_fast, bist_hold_fast |
 | sense, decoder, pilot | one block each, or a two-cycle macro pilot | block characterisation while designing, and the crossings | none |

@@ -9,7 +9,8 @@ after wake is correct within 6.7 ns of SLEEP falling. A March C- self-test in Sy
 beside the macro and tests it at power-up and on request.
 
 Note that the tables and curves of this datasheet come from the first landing (the CI run of
-a9cf6b9) and were not rerun after the rework of the self-timing loop and the wake. That rework
+a9cf6b9) and were not rerun after the rework of the self-timing loop and the wake, nor after the
+interlock between accesses; the timing rules below are the interlocked loop's. That rework
 changed the split at sense enable (293 to 393 mV on nominal devices, extracted column), the wake
 (5.13 ns at ss_cold, extracted columns), the model's agreement and the read failure curve, all from
 the CI run of 4305bce. The README's results hold the figures of the current tree.
@@ -26,14 +27,14 @@ the CI run of 4305bce. The README's results hold the figures of the current tree
                  [row_decoder] -- wl[15:0] --------------+-- rwl (replica row)
                    16 x [column]: 16 bitcells,            |
                    precharge, sense_amp                 [replica]: 16 cells held at 0,
-   D[15:0] -> 16 x [write_driver] -> bl, blb             4 on rwl, rbl -> detector -> done
+   D[15:0] -> 16 x [write_driver] -> bl, blb             all on rwl, rbl -> detector -> done
    sense_amp -> 16 x [output_latch] -> isolation on VDD -> Q[15:0]
 
    sequencer <-> [murrep_bist: March C- engine, port multiplexer] <-> CE, WE, A, D, SLEEP, Q, READY
 ```
 
 A rising CLK edge with CE high starts an access. The addressed word line and the replica word
-line rise through matched decoder paths, four replica cells discharge the replica bitline, and
+line rise through matched decoder paths, sixteen replica cells discharge the replica bitline, and
 when it crosses the detector threshold, done ends the word line pulse and, on a read, raises
 the sense enable two gates later. A write uses the same self-timed pulse. SLEEP is granted once
 no access is active, the header turns off and VVDD is clamped to VSS. On wake READY rises once
@@ -55,9 +56,14 @@ VVDD and the replica bitline are sensed high.
 
 ## Timing rules
 
-- A, WE, D and CE must be stable from 0.5 ns before the rising CLK edge to 1.5 ns after it. The
-  input latches close 0.5 ns (tt) to 1 ns (ss_cold) after the edge. These windows come from the
-  access waveforms and were not swept.
+- The minimum cycle is 5 ns, CLK high and CLK low at least 1 ns each, and CE, WE, A and D must be
+  stable from 1 ns before the rising CLK edge to 1.5 ns after it. These were swept on
+  murrep_critical at every corner, with 10 mismatch samples at ss_cold and sf_cold: every edge was
+  taken down to 4.5 ns at ss_cold, CLK high of 0.5 ns and low of 0.3 ns served, and A, WE and D
+  needed 1.1 ns of hold and CE 0.5 ns of setup at ss_cold (the README's port rules and
+  doc/sweeps/README.md name the runs).
+- An edge inside the minimum cycle is either ignored as a whole or taken as a whole on its own
+  inputs, never started late. An ignored edge is not reported.
 - The first CLK edge after wake must come at least 0.5 ns after READY rises. An earlier edge is
   either ignored or taken whole.
 - Read data is valid from the access time after the edge until the sleep grant. Take Q at the
@@ -120,7 +126,7 @@ because its timing run timed a first access without the column and its replica i
 
 A read fails when the split at sense enable is smaller than the amplifier's offset plus its
 noise. The model gives the split's mean and its sigma over the mismatch of the cell and of the
-four replica cells, the amplifier's offset sigma from 16 sampled amplifiers (8.1 to 8.4 mV), and
+replica cells, the amplifier's offset sigma from 16 sampled amplifiers (8.1 to 8.4 mV), and
 an estimate of its input noise (1.7 to 6.4 mV rms, from .noise at its decision point, because
 ngspice has no periodic noise analysis). Per macro, with all 256 bits read:
 
