@@ -428,8 +428,11 @@ here.
    * - W5
      - minor
      - precharge_clearance was judged on nominal devices only.
-     - ``samples = 30`` on the row, sharing the read bench's sampled runs.
-     - precharge_clearance over the 150 read samples.
+     - A second row, ``precharge_clearance_samples``, holds the figure in the read bench's 30
+       samples at every corner, sharing the split rows' runs; the nominal row stays at every
+       corner. (``samples = 30`` on the row alone had narrowed it to tt.)
+     - precharge_clearance at five corners and precharge_clearance_samples over the 150 read
+       samples.
    * - W6
      - minor
      - The write-pulse bench carried a stale replica word line load (4.96 um against 2.51 um).
@@ -482,8 +485,12 @@ here.
    * - W13
      - minor
      - CPU budgets in seconds do not carry between machines and the base left no room.
-     - FILLED
-     - The CPU table from the final CI run, with the machine named.
+     - Budgets in CPU seconds of the machine that lands the work, named with its CI run; new rows
+       share runs (the wake bench's extra read and running clock, one power-up run a corner, one
+       cycle bench for both rows). Not met in full: the CI took 151.2 CPU minutes on this machine,
+       against 132.8 for its predecessor on the review's machine, whose speed this one matches,
+       so about 18 more rather than 40 fewer.
+     - The CPU table in the README from the final CI run of 4a7f2ee.
    * - X1
      - serious
      - finished waiting for sae low would deadlock every read.
@@ -505,8 +512,10 @@ here.
    * - X4
      - serious
      - A cut to two thirds of the base's CPU was not supported by the savings at hand.
-     - FILLED
-     - The CPU table from the final CI run.
+     - Every new run costed before it landed; the sweeps are make targets outside CI. A
+       trapezoidal integration of the macro pilot saved 10% but moved its supply current by 1.8%
+       and was not adopted. About 49 CPU minutes are left under the 200 on this machine.
+     - The CPU table in the README from the final CI run of 4a7f2ee.
    * - X5
      - minor
      - The header's drop was measured on a read alone.

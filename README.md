@@ -76,7 +76,7 @@ state and the gating clear.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | always-on supply and ground, the only supply pins |
-| CLK | input | a rising edge starts an access when CE and READY were high while CLK was low |
+| CLK | input | a rising edge starts an access when CE and READY were high while CLK was low and the previous access was over |
 | CE | input | access enable, sampled at the rising edge of CLK |
 | WE | input | write when high, read when low, sampled with CE |
 | A[3:0] | input | word address, sampled with CE |
@@ -114,122 +114,136 @@ every corner, and with 10 mismatch samples at ss_cold and sf_cold, by the make t
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a fresh clone of commit 4305bce with an
-empty HOME on 8 cores (`make check`: the pytest tests, then `signoff run signoff/column.toml` and
-`signoff run signoff/murrep.toml`, both SIGNOFF PASS, 26.0 minutes of wall time). Mismatch rows
-take 30 fixed-seed samples at their corners. The source column says what was simulated:
-"extracted column" means that the drawn column's extraction (capacitance only) stands in for
-column 15 of murrep_critical, or for every column of murrep, with the other blocks on their
-schematics. signoff's own table labels these rows "on the schematic", but the netlists that it
-simulated hold the extraction. "model" means the Python model, with its parameters from block
-runs at the same corner.
+The figures below come from one CI run, `.ci/run` in a fresh clone of commit 4a7f2ee with an
+empty HOME on 8 cores (`make check`: the pytest tests, then `signoff run signoff/column.toml`,
+S5 at ss_cold and sf_coldOFF PASS, and `signoff run signoff/murrep.toml`, S5 at ss_cold and sf_coldOFF OPEN on its one listed fault,
+23.6 minutes of wall time). Mismatch rows take 30 fixed-seed samples at their corners. The
+source column says what was simulated: "extracted column" means that the drawn column's extraction
+(capacitance only) stands in for column 15 of murrep_critical, or for every column of murrep, with
+the other blocks on their schematics. signoff's own table labels these rows "on the schematic",
+but the netlists that it simulated hold the extraction. "model" means the Python model, with its
+parameters from block runs at the same corner.
 
 | Figure | Specification | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted column | macro |
-| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 90.9 uA | tt | extracted column | macro |
-| Read access, CLK to the last Q bit | at most 8 ns | 2.45 ns | ss_cold | extracted column | access |
-| Bitline split at sense enable, worst sample | at least 60 mV | 252 mV | sf_cold, sample 9 | extracted column | read |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 101.3 uA | tt | extracted column | macro |
+| Read access, CLK to the last Q bit | at most 8 ns | 2.53 ns | ss_cold | extracted column | access |
+| Bitline split at sense enable, worst sample | at least 60 mV | 257 mV | sf_cold, sample 19 | extracted column | read |
 | Read errors in the same samples | 0 | 0 | every corner, 150 samples | extracted column | read |
 | Read SNM at 1.08 V, mean minus three sigma | at least 60 mV | 122.7 mV | fs_hot | schematic, drawn junctions | snm |
 | Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 212.4 mV | sf_cold | schematic, drawn junctions | write |
 | Data retention voltage, mean plus three sigma (stretch) | at most 700 mV | 220 mV | sf_cold | schematic, drawn junctions | drv |
-| Wake to first correct read | at most 50 ns | 5.13 ns | ss_cold | extracted columns | wake |
-| Bits lost through sleep and wake (256 cells and both reads) | 0 | 0 at every corner | every corner | extracted columns | wake |
-| Retention current, array and gated periphery | at most 3 uA | 1.17 uA | ff_hot | extracted columns | sleep |
-| Model split against the transistors | at most 15% | 1.8% (0.3 to 1.8) | fs_hot | model, extracted column | model |
+| Wake to first correct read | at most 50 ns | 4.78 ns | ss_cold | extracted columns | wake |
+| Bits lost through sleep and wake (256 cells and three reads) | 0 | 0 at every corner | every corner | extracted columns | wake |
+| Retention current, array and gated periphery | at most 3 uA | 1.106 uA | ff_hot | extracted columns | sleep |
+| Model split against the transistors | at most 15% | 0.82% (0.05 to 0.82) | sf_cold | model, extracted column | model |
 | Self-test bench failures (62 runs, 56 faults detected, 2 listed expected misses) | 0 | 0 | no corner | RTL in Icarus | bist |
 | Unknown outputs after reset | 0 | 0 | no corner | RTL in Icarus | bist_reset |
 | Routing violations of the self-test | 0 | 0 | | stock OpenROAD flow | bist_flow |
 | Setup and hold slack at the slow corner, 5% derate | at least 0 | 3.463 and 0.277 ns | slow | routed block, OpenSTA | bist_flow |
 | Setup and hold slack at the fast corner, 5% derate | at least 0 | 3.787 and 0.117 ns | fast | routed block, OpenSTA | bist_flow |
-| Column area (stretch) | | 165.15 um2 | | drawn | column |
+| Column area (stretch) | | 169.06 um2 | | drawn | column |
 | Column reads, rows 0 and 15, both values (own row) | 0 | 0 | tt, ss_cold, ff_hot | extracted column alone | column |
 | Largest N+ to substrate-tie distance, LU.b (own row) | at most 20 um | 9.75 um | | drawn | kit_rules |
 | Wide-metal spacing violations (own row) | 0 | 0 | | drawn | kit_rules |
-| Power-up, then a write and a read of word 15 (own row) | 0 | 0 | ss_cold, ff_hot | extracted column | powerup |
+| Power-up from the harmful latch states, then a write and a read of word 15 (own row) | 0 | 0 | ss_cold, ff_hot | extracted column | powerup |
 | SLEEP 0.05 ns after a write's CLK, whole or no write (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_race |
 | SLEEP pulse ending just after the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
 | Write with CLK held high, then SLEEP: grant, VVDD low within 10 ns, data kept (own row) | 0 | 0 at every corner | every corner | extracted columns | wake |
 | Read with SLEEP 0.3 ns after its edge, Q valid at the grant (own row) | 0 | 0 at every corner | every corner | extracted column | sleep_short |
-| Precharge against open word lines, shortest clearance (own row) | at least 0 ps | 60 ps | ff_hot | extracted column | read |
-| Output latch settled before sae falls, every sample (own row) | at least 0 ps | 1058 ps | sf_cold, sample 22 | extracted column | read |
+| Back-to-back accesses at the stated 5 ns cycle, bits wrong (own row) | 0 | 0 | ss_cold, sf_cold, ff_hot | extracted column | cycle |
+| Back-to-back accesses at 3 ns, partial accesses (own row) | 0 | 0 (edges ignored whole: 5 at ss_cold and sf_cold) | ss_cold, sf_cold, ff_hot | extracted column | cycle |
+| Precharge against open word lines, shortest clearance, nominal devices (own row) | at least 0 ps | 69 ps | ff_hot | extracted column | read |
+| The same in every mismatch sample (own row) | at least 0 ps | 63 ps | ff_hot | extracted column | read |
+| Output latch settled before sae falls, every sample (own row) | at least 0 ps | 869 ps | sf_cold, sample 30 | extracted column | read |
 | Word line pulses an access, every sample (own rows) | exactly 1 | 1 | ss_cold, sf_cold, 60 samples | extracted column | read |
-| Word line falls after the far cell flips, every sample (own row) | at least 100 ps | 461 ps | sf_cold | extracted column | write_pulse |
-| Write drivers let go after the word line is low, every sample (own row) | at least 50 ps | 436 ps | sf_cold, sample 27 | extracted column | write_pulse |
-| Model's sae time against the transistors' (own row) | within 10 ps | -3.3 ps (-3.3 to 0.2) | ss_cold | model, extracted column | model |
+| Word line falls after the far cell flips, every sample (own row) | at least 100 ps | 464 ps | sf_cold, sample 1 | extracted column | write_pulse |
+| Write drivers let go after the word line is low, every sample (own row) | at least 50 ps | 429 ps | sf_cold, sample 26 | extracted column | write_pulse |
+| Model's sae time against the transistors' (own row) | within 10 ps | -3.4 ps (-3.4 to 0.5) | sf_cold | model, extracted column | model |
 
 Further figures that the same run printed (nominal devices unless a sample range is named):
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Split at sense enable, nominal (mV) | 377 | 331 | 393 | 293 | 379 |
-| Split at sense enable, worst of 30 samples (mV) | 334 | 280 | 350 | 252 | 332 |
-| Split at the detector's output (done at half supply), nominal (mV) | 139 | 125 | 145 | 109 | 137 |
-| Split at the detector's output, worst of 30 samples (mV) | 111 | 98 | 112 | 86 | 106 |
-| Word line 15 at half supply after sae, nominal (ps) | 266 | 405 | 197 | 337 | 331 |
-| sae width, shortest of 30 samples (ps) | 1380 | 2148 | 998 | 1693 | 1778 |
-| Output latch settled to sae falling, least of 30 samples (ps) | 850 | 1332 | 608 | 1058 | 1088 |
-| Precharge clearance against open word lines (ps) | 96 | 179 | 60 | 136 | 123 |
-| Read bench supply energy, one read (pJ) | 1.36 | 1.06 | 1.76 | 1.09 | 1.10 |
-| Macro supply current at 50 MHz (uA) | 90.9 | 72.3 | 119.2 | 78.1 | 80.0 |
-| SLEEP falling to the small header on (ns, budget 0.4) | 0.20 | 0.30 | 0.15 | 0.25 | 0.26 |
-| Small header on to READY (ns, budget 1.2) | 1.33 | 2.03 | 1.03 | 1.59 | 1.74 |
-| READY to the first edge in the bench (ns, budget 0.5) | 0.53 | 0.59 | 0.51 | 0.56 | 0.57 |
-| First read, CLK to Q (ns, budget 2.2) | 1.36 | 2.21 | 0.97 | 1.74 | 1.79 |
-| SLEEP falling to Q of the first read (ns, goal 4) | 3.42 | 5.13 | 2.65 | 4.13 | 4.35 |
-| Peak supply current during wake (mA, budget 10) | 4.45 | 2.82 | 5.90 | 3.07 | 3.32 |
-| Drop across the header in the first access (%, budget 3) | 2.29 | 1.66 | 2.69 | 1.77 | 2.28 |
-| Lowest VVDD in the first access (V) | 1.17 | 1.06 | 1.27 | 1.06 | 1.05 |
-| Highest sae before READY (V) | 0.13 | 0.10 | 0.17 | 0.13 | 0.11 |
-| CLK held high: write edge to VVDD below a tenth of VDD (ns) | 5.29 | 7.94 | 4.07 | 6.58 | 6.65 |
+| Split at sense enable, nominal (mV) | 393 | 345 | 412 | 308 | 398 |
+| Split at sense enable, worst of 30 samples (mV) | 342 | 290 | 356 | 257 | 341 |
+| Split at the detector's output (done at half supply), nominal (mV) | 143 | 128 | 153 | 116 | 141 |
+| Split at the detector's output, worst of 30 samples (mV) | 115 | 94 | 120 | 86 | 110 |
+| Word line 15 at half supply after sae, nominal (ps, goal 150 at tt) | 255 | 391 | 189 | 327 | 317 |
+| Low bitline when word line 15 is at half supply, nominal (mV, goal half supply) | 136 | 144 | 194 | 199 | 96 |
+| sae width, shortest of 30 samples (ps) | 1217 | 1910 | 882 | 1520 | 1563 |
+| Output latch settled to sae falling, least of 30 samples (ps) | 672 | 1072 | 487 | 869 | 854 |
+| Precharge clearance against open word lines, nominal (ps) | 109 | 205 | 69 | 155 | 140 |
+| Precharge clearance, least of 30 samples (ps) | 103 | 191 | 63 | 144 | 132 |
+| Read bench supply energy, one read (pJ) | 1.59 | 1.23 | 2.04 | 1.26 | 1.28 |
+| Macro supply current at 50 MHz (uA) | 101.3 | 81.6 | 131.6 | 87.2 | 89.5 |
+| Edges ignored whole at a 3 ns cycle, of 12 with CE high | | 5 | 0 | 5 | |
+| SLEEP falling to the small header on (ns, budget 0.4) | 0.21 | 0.31 | 0.16 | 0.26 | 0.27 |
+| Small header on to READY (ns, budget 1.2) | 1.05 | 1.59 | 0.79 | 1.22 | 1.39 |
+| READY to the first edge in the bench (ns, budget 0.5) | 0.54 | 0.59 | 0.51 | 0.56 | 0.56 |
+| First read, CLK to Q (ns, budget 2.2) | 1.41 | 2.28 | 1.00 | 1.79 | 1.85 |
+| SLEEP falling to Q of the first read (ns, goal 4) | 3.21 | 4.78 | 2.46 | 3.83 | 4.07 |
+| Peak supply current during wake (mA, budget 10) | 4.42 | 2.64 | 5.99 | 2.96 | 3.22 |
+| Drop across the header in the first read (%, budget 3) | 2.45 | 1.80 | 2.93 | 1.93 | 2.51 |
+| Drop across the header in the write after wake (%, budget 3) | 1.83 | 0.68 | 2.47 | 1.50 | 1.72 |
+| Lowest VVDD in the first access (V) | 1.16 | 1.06 | 1.27 | 1.06 | 1.05 |
+| Highest sae before READY (V) | 0.15 | 0.11 | 0.19 | 0.15 | 0.12 |
+| CLK held high: write edge to VVDD below a tenth of VDD (ns) | 5.44 | 8.16 | 4.19 | 6.77 | 6.82 |
 
 The split at the detector's output is the split when done crosses half supply, so it holds the
 detector's own delay. At ff, 1.32 V and -40 C, the crossing where the small header stage passes the
-most current, the wake bench gave 7.07 mA of peak supply current and 2.48 ns of wake (`signoff sim
-signoff/murrep.toml wake --corner ff_hot --at temp=-40`, run once on the wake rework's branch
-before its last edit of the bench's clock timing). The
-retention current at ff_hot splits as array 614 nA, header 278 nA, sleep control 177 nA, output
-latches 96 nA and gated PMOS bodies 9 nA. The self-test's 84 flip-flops on the always-on supply
-add 67 nA from the kit's fast Liberty (at -40 C, the only fast one) or 1.99 uA from the kit's
-transistor netlist of the flip-flop at ff_hot, which would make 3.16 uA in all (see Open items).
+most current, the wake bench gave 6.99 mA of peak supply current and 2.26 ns of wake (`signoff sim
+signoff/murrep.toml wake --corner ff_hot --at temp=-40` on commit aff47e7, whose circuits are those
+of the CI run). The retention current at ff_hot splits as array 614 nA, header 278 nA, sleep
+control 109 nA, output latches 96 nA and gated PMOS bodies 9 nA. The self-test's 84 flip-flops on
+the always-on supply add 67 nA from the kit's fast Liberty (at -40 C, the only fast one) or
+1.99 uA from the kit's transistor netlist of the flip-flop at ff_hot, which would make 3.09 uA in
+all (see Open items).
 
-The rework of the self-timing loop, against the first landing:
+The interlock and the loop's edges, against the loop rework:
 
-| Figure | First landing | Now | Source of the first landing's figure |
-|---|---|---|---|
-| Split at sense enable, nominal, tt (mV) | 820 | 377 | read bench on 49d1393 at tt |
-| Split at sense enable, worst sample (mV) | 555 (sf_cold) | 252 (sf_cold) | CI of a9cf6b9 |
-| Word line at half supply after sae, tt (ps) | 598 | 266 | read bench on 49d1393 at tt, with the new measures |
-| Precharge clearance against open word lines, tt (ps) | -486 | 96 | the same run |
-| Read bench supply energy, one read, tt (pJ) | 1.04 | 1.36 | the same run, which still held the sleep control |
-| Macro supply current, tt, 50 MHz (uA) | 81.4 | 90.9 | CI of a9cf6b9 |
-| Read access, ss_cold (ns) | 2.64 | 2.45 | CI of a9cf6b9 |
-| Wake to first read, ss_cold (ns) | 6.64 | 5.13 | CI of a9cf6b9 |
-| Model split error, worst corner (%) | 11.0 | 1.8 | CI of a9cf6b9 |
+| Figure | Loop rework (CI of 4305bce) | Now |
+|---|---|---|
+| Shortest cycle with every access right, ss_cold, nominal (ns) | 3.8 (review's back-to-back bench) | 4.5 (`make cycle_periods`) |
+| Edges faster than that | wrong reads, a lost write, a start 1.1 ns late | ignored whole |
+| Word line at half supply after sae, tt (ps) | 266 | 255 |
+| Split at sense enable, nominal, tt (mV) | 377 | 393 |
+| Precharge clearance, nominal, ff_hot (ps) | 60 | 69 |
+| Read bench supply energy, one read, tt (pJ) | 1.36 | 1.59 |
+| Macro supply current, tt, 50 MHz (uA) | 90.9 | 101.3 |
+| Read access, ss_cold (ns) | 2.45 | 2.53 |
+| Wake to first read, ss_cold (ns) | 5.13 | 4.78 |
+| Header drop in the first read, ff_hot (%) | 2.69 | 2.93 |
+| Sleep control in sleep, ff_hot (nA) | 177 | 109 |
+| Retention current, ff_hot (uA) | 1.17 | 1.106 |
+| Word line after the far cell's flip, worst sample, sf_cold (ps) | 461 | 464 |
+| Write drivers after the word line, worst sample, sf_cold (ps) | 436 | 429 |
 
-The energy of an access went up rather than down. The low bitline no longer falls to 0 V, but the
-stronger decoder, detector and sae
-stages cost about 0.2 pJ in the read bench (doc/design_notes.md), and the macro's 90.9 uA at
-50 MHz is 2.2 pJ an access against 1.95 pJ before, within the 200 uA row and above the 50 uA
-design target.
+The energy of an access went up again: the done reset is ratioed against the detector while
+precharge restores the replica bitline, and the word line reset, the latch restore and the wider
+precharge driver add their gates. The macro's 101.3 uA at 50 MHz is 2.4 pJ an access, within the
+200 uA row and above the 50 uA design target. The read access grew by 80 ps with the sense
+enable's and precharge's larger loads.
 
 The model bench printed, at each corner (split in mV, model against the transistors' read of the
 same corner on nominal devices):
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| Split at sae, model (mV) | 373.2 | 327.9 | 391.3 | 295.0 | 372.5 | model |
-| Split at sae, transistors (mV) | 377.3 | 330.5 | 392.6 | 292.5 | 379.3 | read bench in the model bench |
-| Model against transistors (%) | 1.09 | 0.80 | 0.34 | 0.84 | 1.81 | model |
-| Model's sae time against the transistors' (ps) | -0.97 | -3.27 | 0.19 | -0.42 | -1.16 | model |
-| Model's replica crossing against its timing run's (ps) | -1.03 | -3.27 | -0.75 | -1.48 | -1.22 | model |
+| Split at sae, model (mV) | 393.0 | 346.1 | 410.6 | 310.4 | 397.3 | model |
+| Split at sae, transistors (mV) | 393.2 | 345.3 | 411.5 | 307.9 | 397.9 | read bench in the model bench |
+| Model against transistors (%) | 0.05 | 0.23 | 0.23 | 0.82 | 0.14 | model |
+| Model's sae time against the transistors' (ps) | -0.39 | -1.56 | -0.45 | -3.39 | 0.52 | model |
+| Model's replica crossing against its timing run's (ps) | -0.53 | -1.56 | -0.60 | -3.42 | 0.47 | model |
 
-The model's read failure figures and the low-supply check in doc/low_supply/ and the datasheet are
-from the first landing and were not rerun. The wake and sleep benches start asleep from the
-long-sleep state, which a 10 ms run of the whole macro settled to (doc/sweeps/sleep_state.txt,
-rerun on this tree). The crossings of the specification's ranges in doc/crossings/ are from the
-first landing and were not rerun.
+The model still takes its timing from the read bench's own access, so these figures show that the
+low bitline's slope is reproduced in place, not that the split is predicted from block runs. Its
+read failure figures and the low-supply check in doc/low_supply/ and the datasheet are from the
+first landing and were not rerun. The wake and sleep benches start asleep from the long-sleep
+state, which a 10 ms run of the whole macro settled to (doc/sweeps/sleep_state.txt, made on the
+loop rework's tree and not rerun). The crossings of the specification's ranges in doc/crossings/
+are from the first landing and were not rerun.
 
 ## Using it
 
@@ -278,12 +292,14 @@ run on Metal2 and word lines on Metal3, and q and qb reach the far inverter's ga
 Metal2 links, so every layer keeps one direction. Neighbouring cells share the bitline, vss and
 vdd contacts by mirroring. Dummy poly closes the array above row 15 and below row 0 and is tied
 to vss. The sense amplifier's NMOS latch pair is drawn as ABBA on one active, with a dummy gate
-at each end and every gate in one orientation.
+at each end and every gate in one orientation. Its latch restore, two PMOS in series on each side
+gated by sae and pre_n, extends each isolation active below the latch contact, and pre_n reaches it
+on a Metal2 track beside the bitlines.
 
 | Figure | Value | Source |
 |---|---|---|
 | bitcell, at its pitch | 3.92 x 1.155 um = 4.53 um2 | drawn |
-| column, 16 cells, precharge and sense amplifier | 4.32 x 38.23 um = 165.15 um2 (3.92 um wide at the column pitch) | drawn, signoff's `column.area_um2` |
+| column, 16 cells, precharge and sense amplifier with its latch restore | 169.06 um2 (3.92 um wide at the column pitch) | drawn, signoff's `column.area_um2` |
 | the kit's own array tile for reference, 16 x 2 cells | 5.92 x 18.92 um, 3.50 um2 a cell | bounding box read from the kit's SRAM macro GDS |
 | bitline wire, extracted | bl 9.84 fF, blb 9.68 fF (0.45 fF/um) | extracted |
 | word line wire, extracted | 1.29 to 1.45 fF a cell (0.37 fF/um) | extracted |
@@ -435,56 +451,67 @@ Every bench that holds column 15 (or every column, in murrep) simulates the extr
 | sleep_state, vvdd_force, ready_race | murrep, or murrep_critical | the 10 ms sleep that sets the long-sleep state, VVDD forced with the header off, the first edge moved around READY; `make sweeps` | none |
 
 Seconds of one run against each bench's CPU budget, from the final CI run (`.ci/run` on a clean
-clone of 4305bce with an empty HOME, with the 8 cores to itself). They are ngspice's analysis
-time, or for the model the CPU seconds that it writes into each deck's log, and for the other
-command benches the span of their run folders; with eight runs at once on 8 cores, elapsed and
-CPU time agree within a few percent. The budget of a run is the largest run of that CI plus 10%.
-For mismatch rows the range over the samples is given.
+clone of 4a7f2ee with an empty HOME, on this work's machine, with the 8 cores to itself). They are
+ngspice's analysis time, or for the model and the other command benches the span of their run
+folders; with eight runs at once on 8 cores, elapsed and CPU time agree within a few percent. The
+budget of a run is the largest run of that CI plus 10%, in CPU seconds of this machine. For
+mismatch rows the range over the samples is given.
 
 | Bench | Budget a run (CPU s) | tt | ss_cold | ff_hot | sf_cold | fs_hot | Runs | Sum (s) |
 |---|---|---|---|---|---|---|---|---|
-| macro | 1072 | 932 | 974 | 898 | 965 | 920 | 5 | 4689 |
-| access | 37 | | 33 | | | | 1 | 33 |
-| read | 32 | 17 to 29 | 17 to 24 | 16 to 22 | 17 to 25 | 16 to 21 | 155 | 2951 |
-| snm | 0.3 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 150 | 17 |
-| write | 0.6 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 0.3 to 0.5 | 150 | 59 |
-| drv | 3 | 1 to 2 | 1 to 2 | 1 to 2 | 1 to 2 | 1 to 1 | 150 | 189 |
-| wake | 249 | 200 | 193 | 194 | 219 | 226 | 5 | 1033 |
-| sleep | 59 | | | 53 | | | 1 | 53 |
-| powerup | 207 | | 188 | 152 | | | 2 | 340 |
-| sleep_race | 44 | 36 | 37 | 40 | 38 | 39 | 5 | 191 |
-| sleep_short | 70 | 59 | 57 | 63 | 63 | 59 | 5 | 300 |
-| model | 130 | 118 | 113 | 94 | 116 | 105 | 5 | 546 |
-| write_pulse | 8 | | 5 to 7 | | 6 to 7 | | 60 | 393 |
-| bist, bist_reset | 3, 1 | 2.4, 0.8 | | | | | 2 | 3 |
-| bist_flow | 186 | 169 | | | | | 1 | 169 |
+| macro | 689 | 620 | 626 | 608 | 626 | 609 | 5 | 3088 |
+| access | 20 | | 18 | | | | 1 | 18 |
+| read | 17 | 9 to 13 | 9 to 14 | 9 to 15 | 9 to 12 | 8 to 12 | 155 | 1594 |
+| snm | 0.3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 150 | 12 |
+| write | 0.6 | 0.2 to 0.5 | 0.2 to 0.5 | 0.2 to 0.5 | 0.2 to 0.5 | 0.2 to 0.5 | 150 | 47 |
+| drv | 1.5 | about 1 | about 1 | about 1 | about 1 | about 1 | 150 | 132 |
+| wake | 206 | 170 | 182 | 177 | 187 | 173 | 5 | 890 |
+| sleep | 40 | | | 36 | | | 1 | 36 |
+| powerup | 164 | | 149 | 113 | | | 2 | 262 |
+| sleep_race | 36 | 24 | 25 | 29 | 33 | 29 | 5 | 139 |
+| sleep_short | 61 | 46 | 47 | 50 | 55 | 48 | 5 | 247 |
+| cycle, at 3 and 5 ns | 122 | | 69, 103 | 90, 101 | 77, 111 | | 6 | 552 |
+| model | 90 | 79 | 82 | 65 | 72 | 71 | 5 | 369 |
+| write_pulse | 9 | | 4 to 6 | | 4 to 8 | | 60 | 277 |
+| bist, bist_reset | 2, 1 | 1, 0.5 | | | | | 2 | 1 |
+| bist_flow | 124 | 113 | | | | | 1 | 113 |
 
-The faults rerun their rows or tests: bitcell_crossed_pullup the 150 snm runs (25 s of wall
-time), precharge_from_wl_en the read bench at five corners (48 s of wall time, about 110 CPU s),
-model_one_term the model's pytest file (7 s), bist_down_read_polarity the self-test bench (3 s),
-and dropped_bitline_via the column's LVS. The whole CI run took 26.0 minutes of wall time on 8
-cores and 198.0 CPU minutes in all (11823.7 s user and 57.3 s system time of every process, from
-`time`): both configurations, every fault, the pytest tests and the model loading of every ngspice
-run. On 2 cores that is about 99 minutes of CI's 120.
+The faults rerun their rows or tests: bitcell_crossed_pullup the 150 snm runs (54 s of wall
+time), bitcell_narrow_access the model at five corners (345 s of wall time, about 350 CPU s),
+interlock_without_idle the cycle bench at 3 ns at three corners (238 CPU s), precharge_from_wl_en
+the read bench on nominal devices at five corners (62 CPU s), model_one_term the model's pytest
+file (4 s), bist_down_read_polarity the self-test bench (2 s), and dropped_bitline_via the
+column's LVS. The whole CI run took 23.6 minutes of wall time on 8 cores and 151.2 CPU minutes in
+all (9004.3 s user and 66.6 s system time of every process, from `time`): both configurations,
+every fault, the pytest tests and the model loading of every ngspice run. On 2 cores that is
+about 76 minutes of CI's 120. The first CI run of this work, on 5ff8341, took 166.7 CPU minutes
+and 25.6 minutes of wall time; it held the sampled precharge clearance to tt alone and ran that
+fault on its 30 samples.
 
-That is within the 200 CPU minutes, but with no margin: the budgets above add up to about 250 CPU
-minutes, and nothing is left for the write-assist variant, which was to have about 40. The macro
-bench (78 minutes) and the read bench (49 minutes) are most of it. Against the first landing's
-release run, a read run grew from a mean of 12 to 19 s and a macro run from 544 to 938 s, most
-likely because an access now has more separate edges (the done latch, the replica word line's
-sense, precharge, act and sae each switch at their own time), which was not measured further. The variant needs its share back from these two before it
-lands, for example from fewer cycles or a coarser idle step in the macro bench.
+Before this work the CI of 4305bce took 198.0 CPU minutes on the machine that landed it and
+132.8 on the review's machine. A read run there took 17 to 29 s and here 9 to 15 s, and a macro
+run 898 to 974 s there and 608 to 626 s here, so this machine runs at about the review machine's
+speed, and on it the CI grew from about 133 to 151 CPU minutes. The goal of about 40 fewer was
+not met. The interlock's rows, the restored fault and the longer wake bench added about 25
+minutes: the cycle bench 9, its fault 4, the model's fault 6, the wake bench's second read and
+running clock about 3, the power-up states about 1 and the read bench's nominal runs about 1. A
+macro run and a read run cost what they did. A trapezoidal integration of the two-cycle pilot
+took 10% less CPU but moved its supply current by 1.8%, so it was not adopted. That leaves about
+49 CPU minutes under the 200 on this machine for the write-assist variant and the drawn array,
+which plans about 15; the variant's share is about 34.
 
 The large transients run at reltol 1e-3 with vntol 1e-5, abstol 1e-10 and a 1e12 ohm shunt on
 every node, and the read bench at reltol 1e-3 with abstol 1e-11 and the shunt. The wake,
 sleep_short and read benches hold their largest step to 0.1 ns, the macro bench to 0.2 ns and
-ready_race to 0.05 ns, and every generated bench and the read bench use KLU.
+ready_race to 0.05 ns, and every generated bench but powerup and write_pulse, and the read bench,
+use KLU (KLU stalled the powerup bench at 0.79 us when it was tried).
 `doc/design_notes.md` says why.
 
 ## Release
 
 `signoff run --release` was run once on each configuration, on the tree of commit a9cf6b9 with
-documentation edits only, and was not run again on the reworked loop. Their checks and last lines, as printed:
+documentation edits only, and was not run again on the reworked loop or the interlock. A release
+run of murrep cannot pass while its planted fault bitcell_narrow_access stays open. Their checks and last lines, as printed:
 
 ```
 signoff 1.6c: column (analog, ihp-sg13g2); logs in build/signoff/column
@@ -516,47 +543,55 @@ SIGNOFF PASS murrep: 3 passed; not applicable: logic, liberty, arcs, reference, 
 The N/A lines of murrep are cut after their first words here; each reads in full "no Liberty is
 given, and [[spec]] rows judge the model: the macro is judged by its own transistor benches and
 its Python model, not by Liberty tables". The notes that signoff printed under spec and faults
-are left out. The write-assist variant stands in `signoff/pending` as a part for later.
+are left out. The write-assist variant stands in `signoff/pending` as a part for later, beside the
+listed fault.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds the
-write-assist variant for lower supply, which the specification announces for later, and
-nothing else. Design failures met on the way are in `doc/design_notes.md`, and the review of the
-plan in `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds two rows: the
+planted fault `bitcell_narrow_access`, which model_split does not catch (a listed miss, so the
+murrep configuration ends SIGNOFF OPEN), and the write-assist variant for lower supply, which the
+specification announces for later. Design failures met on the way are in `doc/design_notes.md`,
+and the review of the plan in `doc/design_review.rst`.
 
-These are known and written down, but gate nothing. The first four are goals of the loop
-and wake rework that were not reached; each has its attempts in `doc/design_notes.md`.
+These are known and written down, but gate nothing. The first five are design goals that were not
+reached; each has its attempts in `doc/design_notes.md`.
 
-- The split at sense enable on nominal devices at tt is about 380 mV, against a goal of 150 to
+- The split at sense enable on nominal devices at tt is 393 mV, against a goal of 150 to
   300 mV. Three stages after the replica crossing take about 125 ps at tt whatever their width,
-  while the bitline slews 2.3 mV/ps. The worst sample at every corner is far above the 60 mV row.
-- Wake to the first correct read is 5.1 ns at ss_cold against a goal of 4 ns. The restore of 33
-  bitlines from about 40 mV through their 0.5 um precharge devices takes 2.0 ns from the small
-  header stage to READY, against 1.2 ns in the budget.
-- The sleep control leaks 177 nA at ff_hot against its 20 nA budget, and the header 278 nA
-  against 200 nA. The retention current, 1.17 uA, is within its 3 uA row.
-- The whole CI takes 198.0 CPU minutes, within the 200, but the 40 minutes that the write-assist
-  variant was to have are not left over (section Benches).
+  while the bitline slews 2.3 mV/ps, and the done reset's drain adds a little more. The worst
+  sample at every corner is far above the 60 mV row.
+- The word line falls 255 ps after sae at tt, against 150 ps aimed for, and the low bitline is at
+  136 mV when it has fallen to half supply, against half supply. finish rises 130 ps after done,
+  the word line driver's pull-down takes 75 ps, and a faster reset broke the header's 3% drop.
+- Wake to the first correct read is 4.78 ns at ss_cold against a goal of 4 ns. The rail and the
+  33 bitlines take about 1.1 ns from the small stage to the replica bitline's sensor, the user's
+  rule 0.5 ns and the read itself 2.2 ns.
+- The header leaks 278 nA at ff_hot against 200 nA, because no lv width meets both that and
+  the 3% drop. The sleep control is at 109 nA against its 120 nA, and the retention current,
+  1.106 uA, is within its 3 uA row.
+- The interlock makes the shortest cycle 4.5 ns at ss_cold, against 3.8 ns for the loop without
+  it, so the stated cycle is 5 ns.
 - The self-test's 84 flip-flops on the always-on supply leak about 2.0 uA at ff_hot, from the kit's
   transistor netlist of the flip-flop in the sleep bench (the kit's only fast Liberty, at -40 C,
-  gives 67 nA). With the macro that is about 3.2 uA, above 3 uA. The specification's row covers
+  gives 67 nA). With the macro that is about 3.1 uA, above 3 uA. The specification's row covers
   the array and the gated periphery only, so it stays met, but the self-test needs its own supply
   gating in sleep.
-- The narrowed access device of `tests/faults/bitcell_narrow_access.patch` is no longer caught by
-  model_split (13 to 15% against 15%, on a patched copy), because the model's own error fell from
-  about 9% to under 2%. It stays in `tests/faults/` as a listed miss and out of signoff's fault
-  list, which would fail on it.
-- An access whose act rises while done (on a read) or the write timer (on a write) is still high
-  from the previous access gets no word line pulse. The clock gating allows a new edge only after
-  CLK has been low, so this needs a cycle far shorter than 20 ns, but the minimum cycle is not
-  characterised yet.
-- The model holds the amplifier's offset sigma, taken at the corner's supply, over the whole
-  curve, and its noise is an estimate from .noise.
+- The model takes its timing from the read bench's own access, holds the amplifier's offset
+  sigma, taken at the corner's supply, over the whole curve, and its noise is an estimate from
+  .noise.
+- The sense amplifier's latch restore takes 0.83 ns to bring the losing node to 98% of vvdd in
+  the drawn column at ss_cold (1.5 um devices would take 0.42 ns); the interlock keeps the next
+  word line off for longer.
+- Some runs of the cycle bench stall in ngspice's step control on vdd: 5 of the 66 runs of the
+  recorded mismatch sweep at the cold corners, and one nominal run at 2.6 ns at ss_cold, none of
+  CI's.
 - The datasheet's tables and curves are from the first landing and were not rerun on the reworked
-  loop and wake.
+  loop, wake and interlock.
 - `--schematic` runs of the generated benches fail, because they probe the extracted column's
   net names.
-- Not run: ready_race at corners other than tt, the long-sleep state at the cold corners,
-  mismatch on the macro, wake and case benches, and the self-test's flow with separate
-  high-RC and low-RC extractions (both corners use the flow's one extraction).
+- Not run on the interlocked loop: the crossings, the sleep_race, sleep_short, wake offset and
+  forced-VVDD sweeps, the long-sleep state, the low-supply check and the datasheet's curves.
+  Not run at all: the long-sleep state at the cold corners, mismatch on the macro, wake and case
+  benches, and the self-test's flow with separate high-RC and low-RC extractions (both corners use
+  the flow's one extraction).

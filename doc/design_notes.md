@@ -223,7 +223,8 @@ reach with lv devices alone. The sensor is now footed by grant_n, every NMOS tha
 sits in a stack, and PMOS that switch at wake are 0.15 um long and 1.17 times as wide, which keeps
 their drive at ss_cold and cuts their leakage by 40%. The sleep control draws 110.8 nA
 (`signoff sim signoff/murrep.toml sleep --corner ff_hot` on the sleep control's commit 813cc36,
-171.7 nA on the tree before it), with no change in the wake at ss_cold (5.270 and 5.269 ns).
+171.7 nA on the tree before it), with no change in the wake at ss_cold (5.270 and 5.269 ns), and
+108.6 nA in the CI of 4a7f2ee, once READY no longer waited for the large stage's gate.
 
 **The self-test's flip-flops leak far more than the kit's Liberty suggests.** The kit has no fast
 Liberty above -40 C; its fast 1.32 V, -40 C file gives 1.06 nW a flip-flop, 67 nA for the 84 of the
@@ -334,6 +335,21 @@ benches. The latches themselves are skewed to power up asleep: grant set, ready_
 clear (powerup at ss_cold and ff_hot on commit 813cc36, 0 errors; on the sleep control alone with
 SLEEP high, 30 runs over five corners, three ramps and both CLK levels, and 20 samples at ss_cold
 and ff_hot, all ended asleep).
+
+**The sampled precharge clearance ran at tt alone.** Giving the row `samples = 30` without a
+corner list made signoff sample it at the typical corner only, so the first CI run of this work
+(5ff8341) judged it on 30 samples at tt and no longer at ff_hot, where it is tightest, and its
+planted fault reran 30 read runs. The nominal row is back at every corner and a second row holds
+the figure in the 30 samples of every corner, which share the split rows' runs (CI of 4a7f2ee:
+69 ps nominal and 63 ps over the samples, both at ff_hot).
+
+**CI grew instead of shrinking.** The CI of 4a7f2ee took 151.2 CPU minutes on this machine,
+which runs the read and macro benches at the review machine's speed (132.8 minutes for the tree
+before this work). The cycle bench and its fault, the restored model fault, the wake bench's
+second read and running clock and the read bench's nominal runs added about 25 minutes, and no
+saving in the macro or read bench was found that kept their figures: a trapezoidal integration of
+the two-cycle pilot took 25.4 instead of 28.1 s but moved its supply current from 99.5 to
+101.3 uA (copies of the pilot deck at tt), so it was not adopted.
 
 **One run of the period sweep stalled.** At ss_cold and 2.6 ns, ngspice stopped with a time step too
 small on vdd at 19.4 ns (doc/sweeps/cycle_periods_ss_cold.txt). It is counted void, not passed; the

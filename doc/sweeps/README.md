@@ -16,7 +16,7 @@ printed. A run that ngspice aborted is marked void there, whatever its log print
 | wake_sleep_offset_tt.txt | sleep_sweep | wake | tt | SLEEP from 1 ns before to 3 ns after the write's CLK on the whole macro | the write won at 0.1, 0.3, 1 and 3 ns with 0 bit errors and 0 clock-high errors. At -1, -0.2 and 0 ns SLEEP won and the bench printed 32 bit errors for the write that it expects |
 
 | cycle_periods_CORNER.txt | cycle_periods | cycle | each corner | period of back-to-back accesses from 5 down to 2.2 ns, nominal devices | every edge taken down to 3.0 ns (tt), 4.5 ns (ss_cold), 2.2 ns (ff_hot), 3.4 ns (sf_cold) and 3.6 ns (fs_hot); below that edges are ignored whole, 0 partial accesses at all 55 points; one run at ss_cold and 2.6 ns stalled and is void |
-| cycle_samples_ss_cold.txt, cycle_samples_sf_cold.txt | cycle_sweep | cycle | ss_cold, sf_cold | 10 mismatch samples and nominal devices at 3.6, 4.5 and 5 ns | ss_cold: every edge taken at 4.5 and 5 ns, edges ignored whole at 3.6 ns; sf_cold: every edge taken at all three periods; 0 partial accesses. Four runs stalled and are void: ss_cold sample 9 at 4.5 ns and sample 4 at 5 ns, and sf_cold sample 6 at all three periods |
+| cycle_samples_ss_cold.txt, cycle_samples_sf_cold.txt | cycle_sweep | cycle | ss_cold, sf_cold | 10 mismatch samples and nominal devices at 3.6, 4.5 and 5 ns | ss_cold: every edge taken at 4.5 and 5 ns, edges ignored whole at 3.6 ns; sf_cold: every edge taken at all three periods; 0 partial accesses. Five runs stalled and are void: ss_cold sample 9 at 4.5 ns and sample 4 at 5 ns, and sf_cold sample 6 at all three periods |
 | cycle_clock_high.txt | clock_width_sweep | cycle | ss_cold, ff_hot | CLK high from 0.3 to 4.7 ns in a 5 ns cycle | every edge taken from 0.5 to 4.7 ns high at ss_cold and from 0.3 ns at ff_hot; at 0.3 ns high and ss_cold two edges were ignored whole |
 | cycle_input_change.txt, cycle_ce_change.txt, cycle_we_change.txt, cycle_address_change.txt, cycle_data_change.txt | window_sweep | cycle | ss_cold, ff_hot | the time after an edge at which all inputs, or one group, take the next edge's value, 0.2 to 4.8 ns in a 5 ns cycle | A, WE and D need 1.1 ns of hold at ss_cold (fail at 0.8 ns) and 0.5 ns at ff_hot (fail at 0.2 ns), with partial accesses where they change too soon; CE needs 0.5 ns of setup at ss_cold (at 0.2 ns one edge was ignored whole) and no hold in the range |
 | ready_race_ss_cold_ff_hot.txt | ready_sweep | ready_race | ss_cold, ff_hot | first CLK edge after a long sleep from 1.0 ns before to 2.0 ns after READY's time at tt | ignored whole up to 0.25 ns (ss_cold) and 0.11 ns (ff_hot) after READY, taken whole from 0.56 and 0.41 ns, 0 partial errors and 0 bit errors at all 20 points |
