@@ -13,7 +13,9 @@ xpass_blb latchb sae blb vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=0.10
 * by a read is charged from the rail as well as back through the isolation from its bitline.
 * The sae device sits on the latch node, so the pre_n edge reaches only the middle node.
 * 0.3 um is the width of the isolation active they share; the pair brings the losing node
-* to 98% of vvdd 435 ps after sae falls (sense bench, ss_cold).
+* to 98% of vvdd 435 ps after sae falls on the sense bench at ss_cold, and 834 ps in the
+* extracted column, where the node also charges the common node through its NMOS. The
+* interlock keeps the next word line off for longer than that.
 xrestore_sae latch sae restore vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=39.75f ps=0.565u
 xrestore_pre restore pre_n vvdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=39.75f pd=0.565u as=0.102p ps=1.28u
 xrestoreb_sae latchb sae restoreb vdd sg13_lv_pmos w=0.3u l=0.13u ad=57f pd=0.68u as=39.75f ps=0.565u
