@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from benchgen import (INPUTS, COLUMNS, PERIOD_NS, ROWS, SAMPLE_NS, SETUP_NS, STDCELLS, Waves, asleep_state, awake_state, checkerboard, storage_node, timed_pwl,
-                      drivers, inverse, macro_instance, output_loads, real_cell, supply)
+                      SENSE_START_V, column_node, drivers, ic_lines, inverse, macro_instance, output_loads, real_cell, supply)
 
 START_NS = 6.0
 TOP = "murrep_critical"
@@ -440,7 +440,6 @@ def sleep_state_bench():
 
 def powerup_bench():
     """vdd ramps in 1 us with the latches leaning to their worst states and CLK high, then word 15 is written and read."""
-    from benchgen import SENSE_START_V, column_node, ic_lines
     top, word = "murrep_critical", ROWS - 1
     bits = checkerboard(word)
     start = 1200.0
