@@ -1,18 +1,14 @@
 # The .control lines of the cycle bench, run by ngspice on small decks of PWL levels
 
-import os
-import re
-import subprocess
-
 import pytest
 
 from gen_cases import SCAN_FUNCTIONS, crossings, edge_scan, level, scan_probes
+from ngspice_deck import run_ngspice
 
 HIGH = 1.2
 EDGE = 0.05
 PERIOD = 4.0
 FIRST = 2.0
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 WORD = [1, 0] * 8
 INVERSE = [0, 1] * 8
 # real cells as in murrep_critical, cut to two columns of word 15 and column 15 of word 14
@@ -31,18 +27,7 @@ def run_deck(folder, levels, control, stop_ns):
         lines += [f"v{name} {name} 0 pwl(" + " ".join(f"{time:g}n {volts:g}" for time, volts in points) + ")",
                   f"r{name} {name} 0 1k"]
     lines += [f".tran 0.01n {stop_ns:g}n", ".control", "run", "let half = 0.6", *control, ".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_ngspice(folder, lines, 60)[0]
 
 
 def pulses(starts, width):

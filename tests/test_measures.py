@@ -1,16 +1,12 @@
 # The .control lines of the bench generators, run by ngspice on small decks
 
-import os
-import re
-import subprocess
-
 import pytest
 
 from gen_benches import change_error, last_edge, level_error, sums
+from ngspice_deck import run_ngspice
 
 HIGH = 1.2
 STOP_NS = 10.0
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_deck(folder, sources, control):
@@ -20,18 +16,7 @@ def run_deck(folder, sources, control):
         pwl = " ".join(f"{time}n {level}" for time, level in points)
         lines += [f"v{name} {name} 0 pwl({pwl})", f"r{name} {name} 0 1k"]
     lines += [f".tran 0.01n {STOP_NS}n", ".control", "run", "let half = 0.6", *control, ".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=20)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stderr
+    return run_ngspice(folder, lines, 20)
 
 
 def level(volts):
