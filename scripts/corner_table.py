@@ -62,7 +62,7 @@ def main():
     lines.append(row("Data retention voltage, mean + 3 sigma (mV)", "schematic bitcell, drv", from_rows("drv", max, 0)))
     lines.append(row("Wake to first correct read (ns)", "extracted columns, wake", from_rows("wake", max, 2)))
     lines.append(row("Read access, CLK to Q (ns)", "extracted column, access", from_rows("read_access", max, 2)))
-    lines.append(row("Supply current, 50 MHz reads and writes (uA)", "extracted column, macro", from_rows("supply_current", max, 1)))
+    lines.append(row("Supply current, 50 MHz reads and writes, murrep_critical, so the whole macro draws more (uA)", "extracted column, macro", from_rows("supply_current", max, 1)))
     lines.append(row("Retention current (uA)", "extracted columns, sleep", from_rows("retention_current", max, 2)))
     lines.append(row("Split at sae, nominal devices (mV)", "extracted column, read inside the model bench", from_model("split_transistor_mv", 0)))
     lines.append(row("Split at sae, model (mV)", "model", from_model("split_model_mv", 0)))

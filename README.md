@@ -127,7 +127,7 @@ parameters from block runs at the same corner.
 | Figure | Specification | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Bit errors, checkerboard and inverse (31 real bits, 93 checks) | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted column | macro |
-| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 101.3 uA | tt | extracted column | macro |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 101.3 uA on murrep_critical, whose columns 0 to 14 hold a cell in row 15 alone, so the whole macro draws more | tt | extracted column, reduced netlist | macro |
 | Read access, CLK to the last Q bit | at most 8 ns | 2.53 ns | ss_cold | extracted column | access |
 | Bitline split at sense enable, worst sample | at least 60 mV | 257 mV | sf_cold, sample 19 | extracted column | read |
 | Read errors in the same samples | 0 | 0 | every corner, 150 samples | extracted column | read |
@@ -177,7 +177,7 @@ Further figures that the same run printed (nominal devices unless a sample range
 | Precharge clearance against open word lines, nominal (ps) | 109 | 205 | 69 | 155 | 140 |
 | Precharge clearance, least of 30 samples (ps) | 103 | 191 | 63 | 144 | 132 |
 | Read bench supply energy, one read (pJ) | 1.59 | 1.23 | 2.04 | 1.26 | 1.28 |
-| Macro supply current at 50 MHz (uA) | 101.3 | 81.6 | 131.6 | 87.2 | 89.5 |
+| murrep_critical's supply current at 50 MHz (uA) | 101.3 | 81.6 | 131.6 | 87.2 | 89.5 |
 | Edges ignored whole at a 3 ns cycle, of 12 with CE high | | 5 | 0 | 5 | |
 | SLEEP falling to the small header on (ns, budget 0.4) | 0.21 | 0.31 | 0.16 | 0.26 | 0.27 |
 | Small header on to READY (ns, budget 1.2) | 1.05 | 1.59 | 0.79 | 1.22 | 1.39 |
@@ -211,7 +211,7 @@ The interlock and the loop's edges, against the loop rework:
 | Split at sense enable, nominal, tt (mV) | 377 | 393 |
 | Precharge clearance, nominal, ff_hot (ps) | 60 | 69 |
 | Read bench supply energy, one read, tt (pJ) | 1.36 | 1.59 |
-| Macro supply current, tt, 50 MHz (uA) | 90.9 | 101.3 |
+| murrep_critical's supply current, tt, 50 MHz (uA) | 90.9 | 101.3 |
 | Read access, ss_cold (ns) | 2.45 | 2.53 |
 | Wake to first read, ss_cold (ns) | 5.13 | 4.78 |
 | Header drop in the first read, ff_hot (%) | 2.69 | 2.93 |
@@ -222,9 +222,10 @@ The interlock and the loop's edges, against the loop rework:
 
 The energy of an access went up again: the done reset is ratioed against the detector while
 precharge restores the replica bitline, and the word line reset, the latch restore and the wider
-precharge driver add their gates. The macro's 101.3 uA at 50 MHz is 2.4 pJ an access, within the
-200 uA row and above the 50 uA design target. The read access grew by 80 ps with the sense
-enable's and precharge's larger loads.
+precharge driver add their gates. murrep_critical's 101.3 uA at 50 MHz (2.4 pJ an access) leaves
+out the read current of columns 0 to 14 in words 0 to 14, so the whole macro draws more. The
+101.3 uA is within the 200 uA row and above the 50 uA design target. The read access grew by
+80 ps with the sense enable's and precharge's larger loads.
 
 The model bench printed, at each corner (split in mV, model against the transistors' read of the
 same corner on nominal devices):

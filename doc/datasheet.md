@@ -92,7 +92,7 @@ model with its parameters from that corner's block runs. The table was typed out
 | Data retention voltage, mean + 3 sigma (mV) | 135 | 150 | 155 | 220 | 164 | schematic bitcell, drv |
 | Wake to first correct read (ns) | 4.16 | 6.64 | 3.08 | 5.30 | 5.41 | extracted columns, wake |
 | Read access, CLK to Q (ns) |  | 2.64 |  |  |  | extracted column, access |
-| Supply current, 50 MHz reads and writes (uA) | 81.4 |  |  |  |  | extracted column, macro |
+| Supply current, 50 MHz reads and writes, murrep_critical, so the whole macro draws more (uA) | 81.4 |  |  |  |  | extracted column, macro |
 | Retention current (uA) |  |  | 1.08 |  |  | extracted columns, sleep |
 | Split at sae, nominal devices (mV) | 820 | 727 | 849 | 645 | 800 | extracted column, read inside the model bench |
 | Split at sae, model (mV) | 742 | 665 | 757 | 574 | 739 | model |
@@ -111,7 +111,7 @@ model with its parameters from that corner's block runs. The table was typed out
 | Write margin at 1.08 V, mean minus three sigma | at least 100 mV | 212.4 mV | sf_cold | schematic bitcell |
 | Wake to first correct read, all data retained | at most 50 ns | 6.64 ns, no bit lost | ss_cold | extracted columns |
 | Retention current, array and gated periphery | at most 3 uA | 1.08 uA | ff_hot | extracted columns |
-| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 81.4 uA | tt | extracted column |
+| Supply current, alternating 50 MHz reads and writes | at most 200 uA | 81.4 uA on murrep_critical, so the whole macro draws more | tt | extracted column |
 | Model split against the transistors | at most 15% | 11.0% | sf_cold | model and extracted column |
 | Data retention voltage, mean plus three sigma (stretch) | at most 0.7 V | 220 mV | sf_cold | schematic bitcell |
 
