@@ -489,6 +489,14 @@ about 76 minutes of CI's 120. The first CI run of this work, on 5ff8341, took 16
 and 25.6 minutes of wall time; it held the sampled precharge clearance to tt alone and ran that
 fault on its 30 samples.
 
+The last whole CI run, on a clean clone of b90b137 with an empty HOME, took 24.8 minutes of wall
+time and 159.9 CPU minutes (9525 s user and 70 s system time, from `time`); on 2 cores that is
+about 80 minutes. Its circuits and benches are those of 4a7f2ee (the commits between change
+documents, tests, one import and one comment, and `make netlists` typed out the same benches),
+yet each macro run took 672 to 695 s instead of 608 to 626 s, so the sf_cold run passed its
+689 s budget by 6 s. The cause of the slower runs was not found; the table above stays from
+4a7f2ee, whose runs it states.
+
 Before this work the CI of 4305bce took 198.0 CPU minutes on the machine that landed it and
 132.8 on the review's machine. A read run there took 17 to 29 s and here 9 to 15 s, and a macro
 run 898 to 974 s there and 608 to 626 s here, so this machine runs at about the review machine's
